@@ -7,8 +7,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tool sizes.tcl]
 set sizes [sizes::load [file join $root design bgmi.sizes.tcl]]
-set outdir [file join $root build layout]
-file delete -force $outdir
+set outdir [file join $root build layout bgmi_pixel]
+set gds [file join $root build layout bgmi_pixel.gds]
+file delete -force $outdir $gds
 file mkdir $outdir
 cd $outdir
 
@@ -373,5 +374,5 @@ pin VSS m4 10.0 2.0 11.0 3.0 14
 # Write the views
 select top cell
 writeall force
-gds write bgmi_pixel.gds
+gds write $gds
 quit -noprompt

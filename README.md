@@ -1,0 +1,57 @@
+# davreadoutsizer
+
+davreadoutsizer sizes the readout pixels of infrared focal-plane arrays on SKY130 at a 1.2 V supply. Its first block is an improved buffered gate-modulation input (BGMI) pixel, signed off as an 8x8 tile. The pixel holds a split folded-cascode amplifier that keeps the detector input at VCOM, a PMOS injection transistor in its own n-well, a high-swing cascode mirror of long series stacks, a 1 pF MIM integrator under the bump pad, and a native source follower onto the column.
+
+## Getting started
+
+On a fresh machine, run the main job on the default design with
+
+    make signoff
+
+which draws every layout from its script, holds the netlists to the sizes file and runs the whole sign-off. Run the tests with
+
+    make check
+
+which runs the unit tests, builds everything from source, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`.
+
+## What you need
+
+| tool | used for |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the planted faults |
+| Magic and netgen | layout drawing (`magic -dnull -noconsole`), and sign-off's extraction and LVS |
+| KLayout | sign-off's DRC deck |
+| ngspice 45 | benches |
+| Tcl 8.6 with tcltest | the tools and the test runner |
+| sky130A under `$PDK_ROOT` (default /opt/pdk) | devices, models and rules |
+
+The last line of `signoff run signoff/bgmi.toml` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, each with its reason, and nothing may be released while that list holds a row.
+
+## Repository
+
+| path | contents |
+| --- | --- |
+| design/bgmi.sizes.tcl | every device of the pixel and the operating values, read by the netlists' check and the layout scripts |
+| cells/ | hand-written schematics, one .subckt per cell |
+| layout/ | Magic Tcl scripts that draw each cell with the kit's device generators |
+| tool/ | the Tcl tools (sizes check) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/dev/ | development benches, not used by sign-off |
+| tests/ | the test runner, its tests, their inputs in cases/ and the planted faults in faults/ |
+| doc/ | the design review table |
+
+Build output goes to build/, which is never committed.
+
+## The pixel
+
+| port | meaning |
+| --- | --- |
+| IN | detector input, on the met5 bump pad |
+| INT | integrator node, brought out so that a bench can hold it |
+| COL | column line |
+| SELB, RSTB | row select and reset, both active low |
+| VZ, VBP, VCP, VCN, VBN, VCASN | row lines from the row half |
+| VRST | reset level |
+| VDD, VSS | supplies |
+
+The layout is 30 x 30 um. Row lines run across the cell on metal3 below the MIM plates, so that the switched lines RSTB and SELB never pass under a plate. CINT (cap_mim_m3_1, 23 x 21 um) has its bottom plate on INT and its metal4 top plate on VSS, which shields INT from the pad. The compensation capacitor CC (cap_mim_m3_2, 17 x 17 um) is stacked above it, with its metal4 bottom plate on VSS and its metal5 top plate on AOUT. A closed ring of p+ tap on VSS surrounds all devices. It is inset 0.315 um from the cell edge so that the implants of two abutted pixels keep their spacing.
