@@ -17,8 +17,13 @@ namespace eval ::sizes::tests {
         sizes::load [path design/bgmi.sizes.tcl]
     }
 
+    # Compare a schematic with its sizes file; the cases hold their own frozen copy
     proc compareWith {spice args} {
-        sizes::compare [design] [sizes::spice_devices [path $spice] bgmi_pixel] {*}$args
+        set sizes [design]
+        if {[string match tests/cases/* $spice]} {
+            set sizes [sizes::load [path tests/cases/sizes_base.sizes.tcl]]
+        }
+        sizes::compare $sizes [sizes::spice_devices [path $spice] bgmi_pixel] {*}$args
     }
 
     # Run the command line and keep its exit code and last line
@@ -151,7 +156,7 @@ namespace eval ::sizes::tests {
     } -result {0 {sizes: 15 devices agree}}
 
     test sizes-command-mismatch {the command fails on a W past the tolerance} -body {
-        command [path design/bgmi.sizes.tcl] [path tests/cases/sizes_w_past.spice] bgmi_pixel
+        command [path tests/cases/sizes_base.sizes.tcl] [path tests/cases/sizes_w_past.spice] bgmi_pixel
     } -result {1 {sizes: 1 mismatches}}
 
     test sizes-command-error {the command stops on a garbled sizes file} -body {
