@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all layout netlists test signoff check clean
+.PHONY: all layout netlists tables test signoff check clean
 
 all: layout netlists
 
@@ -20,6 +20,10 @@ build/layout/%.gds: layout/%.tcl design/bgmi.sizes.tcl tool/sizes.tcl
 # Hold the hand-written netlists to the sizes file
 netlists:
 	tclsh tool/check_sizes.tcl design/bgmi.sizes.tcl cells/bgmi_pixel.spice bgmi_pixel
+
+# Write the full gm/ID tables of the three corners
+tables:
+	tclsh tool/drs.tcl tables --corner all --out build/tables
 
 test:
 	tclsh tests/run.tcl

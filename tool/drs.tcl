@@ -1,0 +1,115 @@
+# davreadoutsizer command line
+
+set auto_path [linsert $auto_path 0 [file dirname [file normalize [info script]]]]
+package require drs
+package require cmdline
+fconfigure stdout -buffering line
+
+namespace eval drs::cli {
+    variable commands {
+        help {{} "list the commands"}
+        tables {{--corner tt|ss|ff|all --out DIR ?--short?}
+            "write the gm/ID tables of one corner or of all three"}
+        lookup {{--table FILE --column NAME --l L --vds V --vsb V (--gmid G | --vgs V)}
+            "print one column of a table at a gm/ID or a VGS"}
+    }
+}
+
+# Read --name value options into a dict
+proc drs::cli::options {arguments spec required} {
+    set values [dict create]
+    while {[llength $arguments]} {
+        set word [lindex $arguments 0]
+        if {![string match -* $word]} {
+            error "unexpected argument \"$word\""
+        }
+        set status [cmdline::getopt arguments $spec option value]
+        if {$status < 0} {
+            if {[string match "Illegal option*" $value]} {
+                error "unknown option $word"
+            }
+            error "option --$option needs a value"
+        }
+        if {$status == 0} {
+            break
+        }
+        dict set values $option $value
+    }
+    if {[llength $arguments]} {
+        error "unexpected argument \"[lindex $arguments 0]\""
+    }
+    foreach name $required {
+        if {![dict exists $values $name]} {
+            error "missing --$name"
+        }
+    }
+    return $values
+}
+
+proc drs::cli::help {arguments} {
+    variable commands
+    options $arguments {} {}
+    puts "usage: tclsh tool/drs.tcl COMMAND ?options?"
+    puts "commands:"
+    dict for {name facts} $commands {
+        lassign $facts usage text
+        puts [format "  %-7s %s" $name $text]
+        if {$usage ne ""} {
+            puts "          $usage"
+        }
+    }
+}
+
+proc drs::cli::tables {arguments} {
+    set values [options $arguments {corner.arg out.arg short} {corner out}]
+    set corner [dict get $values corner]
+    set corners [expr {$corner eq "all" ? [drs::tables::corners] : [list $corner]}]
+    if {$corner ne "all" && $corner ni [drs::tables::corners]} {
+        error "unknown corner \"$corner\" (use [join [drs::tables::corners] {, }] or all)"
+    }
+    set short [dict exists $values short]
+
+    # Run each corner in its own ngspice process
+    set start [clock milliseconds]
+    foreach corner $corners {
+        drs::tables::make $corner [dict get $values out] -short $short \
+            -progress [list apply {{message} {puts "tables: $message"}}]
+    }
+    puts [format "tables: %s done in %.1f s" [join $corners {, }] \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+proc drs::cli::lookup {arguments} {
+    set values [options $arguments {table.arg column.arg l.arg vds.arg vsb.arg gmid.arg vgs.arg} \
+        {table column l vds vsb}]
+    set query [list -l [dict get $values l] -vds [dict get $values vds] -vsb [dict get $values vsb]]
+    foreach name {gmid vgs} {
+        if {[dict exists $values $name]} {
+            lappend query -$name [dict get $values $name]
+        }
+    }
+    set table [drs::tables::read [dict get $values table]]
+    puts [format %.6g [drs::tables::lookup $table [dict get $values column] {*}$query]]
+}
+
+# Run one command, printing any error on one line with exit status 2
+proc drs::cli::main {arguments} {
+    variable commands
+    set status [catch {
+        if {![llength $arguments]} {
+            error "no command (try: tclsh tool/drs.tcl help)"
+        }
+        set command [lindex $arguments 0]
+        if {![dict exists $commands $command]} {
+            error "unknown command \"$command\" (use [join [dict keys $commands] {, }])"
+        }
+        $command [lrange $arguments 1 end]
+    } message]
+    if {$status} {
+        puts "drs: error: [regsub -all {\s*\n\s*} $message { }]"
+        exit 2
+    }
+    exit 0
+}
+
+drs::cli::main $argv

@@ -1,0 +1,9 @@
+# davreadoutsizer package index
+
+package ifneeded drs 0.1 [list apply {{dir} {
+    namespace eval ::drs {}
+    source [file join $dir sizes.tcl]
+    source [file join $dir ngspice.tcl]
+    source [file join $dir tables.tcl]
+    package provide drs 0.1
+}} $dir]
