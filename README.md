@@ -34,13 +34,24 @@ The last line of `signoff run signoff/bgmi.toml` gives the verdict. Only SIGNOFF
 | design/bgmi.sizes.tcl | every device of the pixel and the operating values, read by the netlists' check and the layout scripts |
 | cells/ | hand-written schematics, one .subckt per cell |
 | layout/ | Magic Tcl scripts that draw each cell with the kit's device generators |
-| tool/ | the Tcl tools (sizes check) |
+| tool/ | the sizing tool (package `drs`: ngspice driver, tables) and the sizes check |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/dev/ | development benches, not used by sign-off |
 | tests/ | the test runner, its tests, their inputs in cases/ and the planted faults in faults/ |
-| doc/ | the design review table |
+| doc/ | the design review table and the tool's benchmark |
 
 Build output goes to build/, which is never committed.
+
+## The sizing tool
+
+The tool is run as `tclsh tool/drs.tcl COMMAND`, and `tclsh tool/drs.tcl help` lists its commands. It drives ngspice in batch, one thread a run, each run in a folder of its own under the output folder, and it reads back every `name = value` line. A deck that ngspice rejects, a failed measure, a missing ngspice, a time-out or a value that is not a number stops the tool with the deck and log named.
+
+| command | does |
+| --- | --- |
+| `tables --corner tt\|ss\|ff\|all --out DIR ?--short?` | writes the gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt (L from 0.35 um to 20 um) and nfet_03v3_nvt (L from 0.5 um to 0.9 um), one CSV per device and corner, each corner from one ngspice process and one load of sky130.lib.spice |
+| `lookup --table FILE --column NAME --l L --vds V --vsb V (--gmid G \| --vgs V)` | prints any column of a table at a gm/ID or a VGS, interpolating between grid points, and fails outside the table |
+
+`make tables` writes the full tables of the three corners to build/tables. `--short` is the coarse grid that the tests use. The columns are L, VGS, VDS, VSB, ID, gm, gds, gm/ID, ID/W, gm/gds, VTH and VDSAT at the corner's temperature (tt 27 C, ss 85 C, ff -40 C), for W = 1 um, with the pfet's values given as magnitudes referred to its source.
 
 ## The pixel
 
