@@ -9,4 +9,4 @@ The tables of a corner come from one ngspice process, which loads sky130.lib.spi
 
 The ratio per point is 993, and the 20 sampled drain currents equal the table's to every printed digit. The figures come from `tclsh tool/bench_tables.tcl` (tt, short grid, seed 1) on commit 97841c1 of 2026-12-20, on a machine of 8 cores with other work running. The benchmark is not part of CI.
 
-On the same commit, `tclsh tool/drs.tcl tables --corner all --out build/tables` wrote the full tables in 23.8 s, of which ngspice took 6.8 s (tt), 6.6 s (ss) and 7.2 s (ff). The nfet_01v8_lvt and pfet_01v8_lvt tables hold 9,555 rows (about 1 MB) each per corner and the nfet_03v3_nvt table 4,575 rows (about 0.5 MB). `--short` writes 400, 400 and 248 rows for tt in 5.6 s.
+On commit 767e853 of 2026-12-20, `make tables` (`tclsh tool/drs.tcl tables --corner all --out build/tables`) wrote the full tables of the three corners in 25.1 s, one ngspice process and one `.lib` line for each corner. The nfet_01v8_lvt and pfet_01v8_lvt tables hold 9,555 rows (about 1 MB) each per corner and the nfet_03v3_nvt table 4,575 rows (about 0.5 MB). `--short` writes 400, 400 and 248 rows for tt in 5.6 s.
