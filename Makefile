@@ -4,12 +4,18 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all layout netlists tables test signoff check clean
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all layout netlists tables test guard-ring signoff check clean
 
 all: layout netlists
 
 # Draw the layouts from their scripts and the sizes file
-layout: build/layout/bgmi_pixel.gds
+CELLS := bgmi_pixel bgmi_rowhalf bgmi_slice bgmi_tile
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/bgmi_slice.gds build/layout/bgmi_tile.gds: layout/bgmi_assembly.tcl \
+	build/layout/bgmi_pixel.gds build/layout/bgmi_rowhalf.gds
 
 build/layout/%.gds: layout/%.tcl design/bgmi.sizes.tcl tool/sizes.tcl
 	@mkdir -p build/layout
@@ -17,9 +23,11 @@ build/layout/%.gds: layout/%.tcl design/bgmi.sizes.tcl tool/sizes.tcl
 	@if grep -q "^Error" build/layout/$*.log || [ ! -s $@ ]; then \
 		tail -20 build/layout/$*.log; echo "layout: $@ was not written"; rm -f $@; exit 1; fi
 
-# Hold the hand-written netlists to the sizes file
+# Write the tile's netlist and hold the hand-written ones to the sizes file
 netlists:
+	tclsh tool/tile_netlist.tcl build/netlists/bgmi_tile.spice
 	tclsh tool/check_sizes.tcl design/bgmi.sizes.tcl cells/bgmi_pixel.spice bgmi_pixel
+	tclsh tool/check_sizes.tcl design/bgmi.sizes.tcl cells/bgmi_rowhalf.spice bgmi_rowhalf
 
 # Write the full gm/ID tables of the three corners
 tables:
@@ -28,11 +36,17 @@ tables:
 test:
 	tclsh tests/run.tcl
 
+# Check the guard ring of every pixel that the layouts hold
+guard-ring: layout
+	$(PYTHON_EXE) tool/guard_ring.py build/layout/bgmi_pixel.gds
+	$(PYTHON_EXE) tool/guard_ring.py build/layout/bgmi_slice.gds
+	$(PYTHON_EXE) tool/guard_ring.py build/layout/bgmi_tile.gds
+
 signoff: layout netlists
 	signoff run signoff/bgmi.toml
 
 # Run the tests, the whole sign-off and print what is still open
-check: test layout netlists
+check: test layout netlists guard-ring
 	@status=0; signoff run signoff/bgmi.toml || status=$$?; \
 	echo; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

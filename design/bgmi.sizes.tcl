@@ -1,8 +1,9 @@
-# BGMI pixel sizes
+# BGMI sizes
 #
-# Widths and lengths are in um, capacitor sides in um, voltages in V, the
-# window in us. A device with series N is drawn and netlisted as N equal
-# devices in series, each of the given W and L.
+# The group devices holds the pixel and rowhalf the row half. Widths and
+# lengths are in um, capacitor sides in um, voltages in V, the window in us
+# and the row's reference current in nA. A device with series N is drawn and
+# netlisted as N equal devices in series, each of the given W and L.
 
 set sizes {
     devices {
@@ -22,9 +23,28 @@ set sizes {
         CINT  {kind cap_mim_m3_1   w 23.0 l 21.0}
         CC    {kind cap_mim_m3_2   w 17.0 l 17.0}
     }
+    rowhalf {
+        MR0    {kind nfet_01v8_lvt   w 1.0  l 4.0  nf 1 series 1}
+        MR1    {kind nfet_01v8_lvt   w 1.0  l 4.0  nf 1 series 1}
+        MRP    {kind pfet_01v8_lvt   w 2.0  l 4.0  nf 1 series 1}
+        MFN    {kind pfet_01v8_lvt   w 0.42 l 16.0 nf 1 series 1}
+        MDBN   {kind nfet_01v8_lvt   w 0.42 l 8.0  nf 1 series 1}
+        MFP    {kind nfet_01v8_lvt   w 0.84 l 8.0  nf 2 series 1}
+        MDBP   {kind pfet_01v8_lvt   w 0.42 l 8.0  nf 1 series 1}
+        MFCN   {kind pfet_01v8_lvt   w 2.0  l 4.0  nf 1 series 1}
+        MDCN   {kind nfet_01v8_lvt   w 0.42 l 8.0  nf 1 series 1}
+        MFCP   {kind nfet_01v8_lvt   w 1.0  l 4.0  nf 1 series 1}
+        MDCP   {kind pfet_01v8_lvt   w 0.42 l 4.0  nf 1 series 1}
+        MFCA   {kind pfet_01v8_lvt   w 8.0  l 4.0  nf 1 series 1}
+        MDCA   {kind nfet_01v8_lvt   w 0.42 l 20.0 nf 1 series 2}
+        MFX    {kind pfet_01v8_lvt   w 0.42 l 8.0  nf 1 series 1}
+        MREP   {kind nfet_01v8_lvt   w 0.84 l 8.0  nf 2 series 1}
+        MSINK  {kind nfet_g5v0d10v5  w 0.42 l 4.0  nf 1 series 1}
+    }
     operating {
         vcom 0.80
         vrst 0.95
         window_us 50
+        ibias_na 10
     }
 }

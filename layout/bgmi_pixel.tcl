@@ -130,6 +130,9 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
+# Set the 5 nm grid before the first cell, or Magic writes .mag files
+# rounded to 10 nm
+scalegrid 1 2
 load bgmi_pixel
 snap internal
 box 0 0 0 0

@@ -150,6 +150,25 @@ namespace eval ::sizes::tests {
         sizes::spice_devices [path cells/bgmi_pixel.spice] bgmi_pix
     } -returnCodes error -match glob -result {*bgmi_pixel.spice: no subcircuit bgmi_pix}
 
+    # Check the row half's group
+    test sizes-rowhalf-agrees {committed row half schematic agrees with its group} -body {
+        sizes::compare [design] [sizes::spice_devices [path cells/bgmi_rowhalf.spice] bgmi_rowhalf] \
+            0.001 rowhalf
+    } -result {}
+
+    test sizes-rowhalf-is-not-pixel {the row half's schematic does not pass as the pixel's group} -body {
+        expr {[llength [sizes::compare [design] \
+            [sizes::spice_devices [path cells/bgmi_rowhalf.spice] bgmi_rowhalf]]] > 0}
+    } -result 1
+
+    test sizes-group-missing {a group the sizes file does not hold is an error} -body {
+        sizes::compare [sizes::load [path tests/cases/sizes_base.sizes.tcl]] {} 0.001 rowhalf
+    } -returnCodes error -result {sizes has no rowhalf}
+
+    test sizes-command-subckt-unknown {the command stops on a subcircuit with no group} -body {
+        command [path design/bgmi.sizes.tcl] [path cells/bgmi_pixel.spice] bgmi_tile
+    } -result {2 {sizes: error: no sizes group for subcircuit bgmi_tile}}
+
     # Run the command line
     test sizes-command-agrees {the command passes the committed views} -body {
         command [path design/bgmi.sizes.tcl] [path cells/bgmi_pixel.spice] bgmi_pixel

@@ -66,17 +66,44 @@ proc sizes::load {path} {
         interp delete $child
     }
 
-    # Check the devices
+    # Check the devices of the pixel and, where given, of the row half
     CheckDict $path sizes $sizes
     foreach key {devices operating} {
         if {![dict exists $sizes $key]} {
             error "$path: sizes has no $key"
         }
     }
-    set devices [dict get $sizes devices]
-    CheckDict $path devices $devices
+    foreach group {devices rowhalf} {
+        if {[dict exists $sizes $group]} {
+            CheckDevices $path $group [dict get $sizes $group]
+        }
+    }
+
+    # Check the operating values
+    set operating [dict get $sizes operating]
+    CheckDict $path operating $operating
+    foreach key $operatingKeys {
+        if {![dict exists $operating $key]} {
+            error "$path: operating has no $key"
+        }
+    }
+    dict for {key value} $operating {
+        if {![IsDecimal $value]} {
+            error "$path: operating $key \"$value\" is not a number"
+        }
+    }
+    return $sizes
+}
+
+proc sizes::CheckDevices {path group devices} {
+    variable letters
+    variable deviceKeys
+    CheckDict $path $group $devices
     if {[dict size $devices] == 0} {
-        error "$path: no devices"
+        if {$group eq "devices"} {
+            error "$path: no devices"
+        }
+        error "$path: no devices in $group"
     }
     dict for {name device} $devices {
         CheckDict $path "device $name" $device
@@ -108,19 +135,6 @@ proc sizes::load {path} {
             error "$path: device $name has series above [string length $letters]"
         }
     }
-
-    # Check the operating values
-    set operating [dict get $sizes operating]
-    CheckDict $path operating $operating
-    foreach key $operatingKeys {
-        if {![dict exists $operating $key]} {
-            error "$path: operating has no $key"
-        }
-        if {![IsDecimal [dict get $operating $key]]} {
-            error "$path: operating $key \"[dict get $operating $key]\" is not a number"
-        }
-    }
-    return $sizes
 }
 
 # Take a plain value as um and a suffixed one as metres, so w=0.42 and
@@ -294,15 +308,18 @@ proc sizes::CompareInstance {name device instance found tolerance} {
     return $mismatches
 }
 
-proc sizes::compare {sizes devices {tolerance 0.001}} {
+proc sizes::compare {sizes devices {tolerance 0.001} {group devices}} {
     variable prefix
     variable letters
     if {![IsDecimal $tolerance] || $tolerance < 0} {
         error "tolerance \"$tolerance\" is not a non-negative number"
     }
+    if {![dict exists $sizes $group]} {
+        error "sizes has no $group"
+    }
     set mismatches {}
     set claimed {}
-    dict for {name device} [dict get $sizes devices] {
+    dict for {name device} [dict get $sizes $group] {
         set base X[string toupper $name]
         set series 1
         if {[dict exists $device series]} {
