@@ -12,7 +12,7 @@ which draws every layout from its script, holds the netlists to the sizes file a
 
     make check
 
-which runs the unit tests, builds everything from source, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`.
+which runs the unit tests, builds everything from source, checks the guard ring of every pixel, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`. On two cores (`taskset -c 0,1`) `.ci/run` took 119 s on commit 333defa of 2026-12-20, most of it in sign-off's LVS and extraction of the tile.
 
 ## What you need
 
@@ -20,9 +20,9 @@ which runs the unit tests, builds everything from source, runs the whole sign-of
 | --- | --- |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the planted faults |
 | Magic and netgen | layout drawing (`magic -dnull -noconsole`), and sign-off's extraction and LVS |
-| KLayout | sign-off's DRC deck |
+| KLayout | sign-off's DRC deck, and the guard-ring check (its Python module, through `$PYTHON_EXE`) |
 | ngspice 45 | benches |
-| Tcl 8.6 with tcltest | the tools and the test runner |
+| Tcl 8.6 with tcltest and tcllib | the tools and the test runner |
 | sky130A under `$PDK_ROOT` (default /opt/pdk) | devices, models and rules |
 
 The last line of `signoff run signoff/bgmi.toml` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, each with its reason, and nothing may be released while that list holds a row.
@@ -31,10 +31,10 @@ The last line of `signoff run signoff/bgmi.toml` gives the verdict. Only SIGNOFF
 
 | path | contents |
 | --- | --- |
-| design/bgmi.sizes.tcl | every device of the pixel and the operating values, read by the netlists' check and the layout scripts |
-| cells/ | hand-written schematics, one .subckt per cell |
-| layout/ | Magic Tcl scripts that draw each cell with the kit's device generators |
-| tool/ | the sizing tool (package `drs`: ngspice driver, tables) and the sizes check |
+| design/bgmi.sizes.tcl | every device of the pixel and of the row half, and the operating values, read by the netlists' check and the layout scripts |
+| cells/ | hand-written schematics, one .subckt per cell; the tile's netlist is written to build/netlists by tool/tile_netlist.tcl |
+| layout/ | Magic Tcl scripts that draw the pixel and the row half with the kit's device generators, and assemble the slice and the tile from them |
+| tool/ | the sizing tool (package `drs`: ngspice driver, tables), the sizes check and the guard-ring check |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/dev/ | development benches, not used by sign-off |
 | tests/ | the test runner, its tests, their inputs in cases/ and the planted faults in faults/ |
@@ -52,6 +52,21 @@ The tool is run as `tclsh tool/drs.tcl COMMAND`, and `tclsh tool/drs.tcl help` l
 | `lookup --table FILE --column NAME --l L --vds V --vsb V (--gmid G \| --vgs V)` | prints any column of a table at a gm/ID or a VGS, interpolating between grid points, and fails outside the table |
 
 `make tables` writes the full tables of the three corners to build/tables. `--short` is the coarse grid that the tests use. The columns are L, VGS, VDS, VSB, ID, gm, gds, gm/ID, ID/W, gm/gds, VTH and VDSAT at the corner's temperature (tt 27 C, ss 85 C, ff -40 C), for W = 1 um, with the pfet's values given as magnitudes referred to its source.
+
+## The cells
+
+| cell | contents | size |
+| --- | --- | --- |
+| bgmi_pixel | one pixel with its bump pad and its guard ring | 30 x 30 um |
+| bgmi_rowhalf | the replica of MA1 and the flipped voltage follower that make VZ, and the bias branch that makes VBP, VCP, VCN, VBN and VCASN from IBIAS | 40 x 30 um |
+| bgmi_slice | one row half and one pixel, wired as in the tile, the cell of the mismatch rows | 70 x 30 um |
+| bgmi_tile | 8 row halves on the left, each driving a row of 8 pixels | 280 x 240 um |
+
+The tile holds 1,368 transistors and 128 MIM capacitors, counted in sign-off's extracted netlist of `make signoff` on commit 333defa. Its ports are IN_r_c on the pads, COL_c on metal2 at the top edge, SELB_r, RSTB_r and IBIAS_r on metal3 at the left edge, and VCOM, VRST, VDD and VSS on the row halves' metal2 straps at the top edge. INT stays inside the tile.
+
+The row half is sized for the tile's 8 pixels. The follower's sink carries 0.5 nA for each pixel plus 1 nA, and for a row of N pixels it is widened to 0.42 um x N/8 so that its gate stays at the same level. IBIAS is 10 nA, drawn into the IBIAS port.
+
+`make guard-ring` runs `tool/guard_ring.py` on the pixel, the slice and the tile. For every instance of bgmi_pixel it checks that a closed ring of p+ tap surrounds every gate of the pixel and that the ring is joined to the VSS label, names each pixel that fails with the place where its ring is open, and fails on a missing or unreadable GDS.
 
 ## The pixel
 
