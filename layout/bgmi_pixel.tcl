@@ -1,172 +1,13 @@
 # BGMI pixel layout
-#
-# Run from the project root as
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bgmi_pixel.tcl
-# Coordinates are in um, with the cell's lower-left corner at 0 0.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tool sizes.tcl]
-set sizes [sizes::load [file join $root design bgmi.sizes.tcl]]
-set outdir [file join $root build layout bgmi_pixel]
-set gds [file join $root build layout bgmi_pixel.gds]
-file delete -force $outdir $gds
-file mkdir $outdir
-cd $outdir
-
-# Look up a size; a stacked device such as MN1B takes the sizes of MN1
-proc dim {device key} {
-    global sizes
-    if {![dict exists $sizes devices $device]} {
-        set device [string range $device 0 end-1]
-    }
-    return [dict get $sizes devices $device $key]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc square {layer x y side} {
-    set half [expr {$side / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Place a kit device with its origin at x y
-proc place {name model x y params} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name {*}$params
-    select cell $name
-    set def [instance list celldef $name]
-    delete
-    getcell $def child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
-
-proc mos {name x y {extra {}}} {
-    set model [dim $name kind]
-    set params [list w [dim $name w] l [dim $name l] nf [dim $name nf] \
-        guard 0 topc 1 botc 0 {*}$extra]
-    place $name $model $x $y $params
-}
-
-# Geometry of an nf=1 device drawn by the kit's generator
-proc sd {name side x} {
-    set l [dim $name l]
-    set offset [expr {$l / 2.0 + 0.145}]
-    if {$side eq "left"} { return [expr {$x - $offset}] }
-    return [expr {$x + $offset}]
-}
-
-proc diffy {name y} {
-    set w [dim $name w]
-    set shift 0.155
-    if {[string match pfet* [dim $name kind]]} { set shift 0.18 }
-    return [list [expr {$y - $w / 2.0 - $shift}] [expr {$y + $w / 2.0 - $shift}]]
-}
-
-proc sdmid {name y} {
-    lassign [diffy $name $y] bottom top
-    return [expr {($bottom + $top) / 2.0}]
-}
-
-proc gatey {name y} {
-    lassign [diffy $name $y] bottom top
-    set gap 0.19
-    if {[string match pfet* [dim $name kind]]} { set gap 0.235 }
-    return [expr {$top + $gap + 0.085}]
-}
-
-# Contacts and via stacks, each centred on x y
-proc contact_li {x y} {
-    square li $x $y 0.25
-    square mcon $x $y 0.17
-    square m1 $x $y 0.32
-}
-
-proc stack12 {x y} {
-    square m1 $x $y 0.32
-    square via1 $x $y 0.26
-    square m2 $x $y 0.32
-}
-
-proc stack23 {x y} {
-    square m2 $x $y 0.38
-    square via2 $x $y 0.28
-    square m3 $x $y 0.33
-}
-
-proc stack34 {x y} {
-    square m3 $x $y 0.6
-    square via3 $x $y 0.32
-    square m4 $x $y 0.34
-}
-
-proc stack45 {x y} {
-    square m4 $x $y 1.18
-    square via4 $x $y 1.18
-    square m5 $x $y 1.6
-}
-
-proc m1tom3 {x y} {
-    stack12 $x $y
-    stack23 $x $y
-}
-
-proc hline {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
-
-# Set the 5 nm grid before the first cell, or Magic writes .mag files
-# rounded to 10 nm
-scalegrid 1 2
-load bgmi_pixel
-snap internal
-box 0 0 0 0
+source [file join [file dirname [info script]] bgmi_draw.tcl]
+draw_start bgmi_pixel devices
 
 # Row lines on metal3, out from under the MIM plates
-set track {}
-set y 0.95
-foreach net {VDD VRST RSTB SELB VCP VBP VCN VZ VBN VCASN} {
-    dict set track $net $y
-    hline m3 $y 0 30 0.33
-    set y [expr {$y + 0.63}]
-}
+set track [row_lines 30]
 
-# Guard ring of p+ tap on VSS, inset so that the implants of two
-# abutted pixels keep their spacing
-set ring_in 0.315
-set ring_out 0.815
-set ring_mid [expr {($ring_in + $ring_out) / 2.0}]
-set far_in [expr {30 - $ring_out}]
-set far_out [expr {30 - $ring_in}]
-set far_mid [expr {30 - $ring_mid}]
-foreach {x1 y1 x2 y2} [list $ring_in $ring_in $far_out $ring_out \
-        $ring_in $far_in $far_out $far_out \
-        $ring_in $ring_in $ring_out $far_out \
-        $far_in $ring_in $far_out $far_out] {
-    rect psd $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-}
-for {set at 1.5} {$at < 29.0} {set at [expr {$at + 2.0}]} {
-    square psc $at $ring_mid 0.17
-    square psc $at $far_mid 0.17
-    square psc $ring_mid $at 0.17
-    square psc $far_mid $at 0.17
-}
+# Guard ring of p+ tap on VSS
+guard_ring 30 30
 
 # VSS rails on local interconnect
 hline li 3.55 0 30 0.3
@@ -374,8 +215,4 @@ foreach net {SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD} {
 }
 pin VSS m4 10.0 2.0 11.0 3.0 14
 
-# Write the views
-select top cell
-writeall force
-gds write $gds
-quit -noprompt
+draw_finish

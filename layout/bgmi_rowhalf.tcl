@@ -1,143 +1,7 @@
 # BGMI row half layout
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tool sizes.tcl]
-set sizes [sizes::load [file join $root design bgmi.sizes.tcl]]
-set group rowhalf
-set outdir [file join $root build layout bgmi_rowhalf]
-set gds [file join $root build layout bgmi_rowhalf.gds]
-file delete -force $outdir $gds
-file mkdir $outdir
-cd $outdir
-
-# Look up a size; a stacked device such as MDCAB takes the sizes of MDCA
-proc dim {device key} {
-    global sizes group
-    if {![dict exists $sizes $group $device]} {
-        set device [string range $device 0 end-1]
-    }
-    if {$key eq "nf" && ![dict exists $sizes $group $device nf]} {
-        return 1
-    }
-    return [dict get $sizes $group $device $key]
-}
-
-# Give the generator the width of one finger
-proc finger {device} {
-    return [expr {[dim $device w] / double([dim $device nf])}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc square {layer x y side} {
-    set half [expr {$side / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Place a kit device with its origin at x y
-proc place {name model x y params} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name {*}$params
-    select cell $name
-    set def [instance list celldef $name]
-    delete
-    getcell $def child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
-
-proc mos {name x y {extra {}}} {
-    set model [dim $name kind]
-    set params [list w [finger $name] l [dim $name l] nf [dim $name nf] \
-        guard 0 topc 1 botc 0 {*}$extra]
-    place $name $model $x $y $params
-}
-
-# Locate a contact of a generated device. Contacts sit a gate length plus
-# 0.29 um apart, and an even nf puts one on the origin.
-proc sd {name side x} {
-    set offset [expr {[dim $name nf] * ([dim $name l] + 0.29) / 2.0}]
-    switch -- $side {
-        left { return [expr {$x - $offset}] }
-        middle { return $x }
-        right { return [expr {$x + $offset}] }
-    }
-    error "sd: no side $side"
-}
-
-proc diffy {name y} {
-    set w [finger $name]
-    set shift 0.155
-    if {[string match pfet* [dim $name kind]]} { set shift 0.18 }
-    return [list [expr {$y - $w / 2.0 - $shift}] [expr {$y + $w / 2.0 - $shift}]]
-}
-
-proc sdmid {name y} {
-    lassign [diffy $name $y] bottom top
-    return [expr {($bottom + $top) / 2.0}]
-}
-
-proc gatey {name y} {
-    lassign [diffy $name $y] bottom top
-    set gap 0.19
-    if {[string match pfet* [dim $name kind]]} { set gap 0.235 }
-    return [expr {$top + $gap + 0.085}]
-}
-
-# Find the origin that puts a device's diffusion top at top
-proc below {name top} {
-    lassign [diffy $name 0] bottom offset
-    return [expr {$top - $offset}]
-}
-
-# Draw contacts and via stacks centred on x y
-proc contact_li {x y} {
-    square li $x $y 0.25
-    square mcon $x $y 0.17
-    square m1 $x $y 0.32
-}
-
-proc stack12 {x y} {
-    square m1 $x $y 0.32
-    square via1 $x $y 0.26
-    square m2 $x $y 0.32
-}
-
-proc stack23 {x y} {
-    square m2 $x $y 0.38
-    square via2 $x $y 0.28
-    square m3 $x $y 0.33
-}
-
-# Put vias on a strap, whose own metal2 encloses them
-proc strap12 {x y} {
-    square m1 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc strap23 {x y} {
-    square via2 $x $y 0.28
-    square m3 $x $y 0.33
-}
-
-proc hline {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] bgmi_draw.tcl]
+draw_start bgmi_rowhalf rowhalf
 
 # Tie a drain to its own gate on metal1, beside the contact
 proc diode {name side x y} {
@@ -182,24 +46,11 @@ proc drop {x y net} {
     stack23 $x $line
 }
 
-# Set the 5 nm grid before the first cell, or Magic writes .mag files
-# rounded to 10 nm
-scalegrid 1 2
-load bgmi_rowhalf
-snap internal
-box 0 0 0 0
-
 set width 40.0
 set height 30.0
 
 # Draw the row lines on metal3
-set track {}
-set y 0.95
-foreach net {VDD VRST RSTB SELB VCP VBP VCN VZ VBN VCASN} {
-    dict set track $net $y
-    hline m3 $y 0 $width 0.33
-    set y [expr {$y + 0.63}]
-}
+set track [row_lines $width]
 
 # Draw the global straps on metal2, VDD and VRST tied to their lines
 set strap {VSS 0.95 VCOM 1.6 VRST 2.25 VDD 2.9}
@@ -209,32 +60,11 @@ dict for {net x} $strap {
 strap23 [dict get $strap VDD] [dict get $track VDD]
 strap23 [dict get $strap VRST] [dict get $track VRST]
 
-# Ring the devices with p+ tap on VSS, inset so that the implants of two
-# abutted cells keep their spacing
-set ring_in 0.315
-set ring_out 0.815
-set ring_mid [expr {($ring_in + $ring_out) / 2.0}]
-set right_in [expr {$width - $ring_out}]
-set right_out [expr {$width - $ring_in}]
-set right_mid [expr {$width - $ring_mid}]
-set top_in [expr {$height - $ring_out}]
-set top_out [expr {$height - $ring_in}]
+# Ring the devices with p+ tap on VSS
+guard_ring $width $height
+set ring_mid 0.565
 set top_mid [expr {$height - $ring_mid}]
-foreach {x1 y1 x2 y2} [list $ring_in $ring_in $right_out $ring_out \
-        $ring_in $top_in $right_out $top_out \
-        $ring_in $ring_in $ring_out $top_out \
-        $right_in $ring_in $right_out $top_out] {
-    rect psd $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-}
-for {set at 1.5} {$at < $width - 1.0} {set at [expr {$at + 2.0}]} {
-    square psc $at $ring_mid 0.17
-    square psc $at $top_mid 0.17
-}
-for {set at 1.5} {$at < $height - 1.0} {set at [expr {$at + 2.0}]} {
-    square psc $ring_mid $at 0.17
-    square psc $right_mid $at 0.17
-}
+set right_mid [expr {$width - $ring_mid}]
 
 # Run the VSS rail on li and tie the VSS strap to the ring
 hline li 3.55 0 $width 0.3
@@ -414,9 +244,4 @@ foreach net {VZ VBP VCP VCN VBN VCASN VDD} {
 }
 pin VSS m2 0.8 14.0 1.1 15.0 10
 
-# Write the views
-select top cell
-writeall force
-gds write $gds
-puts "bgmi_rowhalf: wrote $gds"
-quit -noprompt
+draw_finish
