@@ -14,6 +14,8 @@ all: layout netlists
 CELLS := bgmi_pixel bgmi_rowhalf bgmi_slice bgmi_tile
 layout: $(CELLS:%=build/layout/%.gds)
 
+build/layout/bgmi_pixel.gds build/layout/bgmi_rowhalf.gds: layout/bgmi_draw.tcl
+
 build/layout/bgmi_slice.gds build/layout/bgmi_tile.gds: layout/bgmi_assembly.tcl \
 	build/layout/bgmi_pixel.gds build/layout/bgmi_rowhalf.gds
 

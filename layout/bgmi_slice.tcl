@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] bgmi_assembly.tcl]
 assembly_start bgmi_slice
 
 # Place the row half and one pixel as in a tile row
-set pitch 30.0
 set half 40.0
 assembly_place bgmi_rowhalf rowhalf 0 0
 assembly_place bgmi_pixel pixel $half 0
