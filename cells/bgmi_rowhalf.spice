@@ -9,11 +9,14 @@ XMRP PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1
 
 * VBN: a replica of MA5 fed by a twentieth of the reference
 XMFN VBN PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1
-XMDBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1
+XMDBNA VBN VBN DBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1
+XMDBNB DBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1
 
 * VBP: a replica of MA2 at twice MA5's current
-XMFP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2
-XMDBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1
+XMFPA VBP VBN FP VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 nf=2
+XMFPB FP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 nf=2
+XMDBPA VBP VBP DBP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1
+XMDBPB DBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1
 
 * VCN and VCP: weak cascode replicas at the reference current, so that
 * MA5 and MA2 keep about 0.13 V across them
@@ -33,8 +36,13 @@ XMDCAB CAS VCASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1
 * 0.5 nA for each pixel plus 1 nA, 5 nA for the tile's 8 pixels. For a row
 * of N pixels widen MSINK to 0.42 um x N/8 (as fingers), so that FX stays
 * where it is; the bias branches do not change with the row length.
-XMFX FX VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1
-XMREP FX VCOM VZ VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2
+XMFXA FX VBP FXS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1
+XMFXB FXS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1
+XMREP FX VCOM VZ VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=12 nf=2
 XMSINK VZ FX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1
+
+* FX is the follower's dominant pole. Without this capacitor the loop
+* rings or oscillates at tt and ff, with 1 pixel and with 8.
+XCFX VSS FX sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends bgmi_rowhalf
