@@ -13,15 +13,15 @@ IDET VDET IN 10n
 RDET VDET IN 1G
 CDET VDET IN 0.5p
 
-* Row 0 of the 54 us rolling frame, selected from the start of its 6.75 us
-* slot: read 2 us into the slot, reset for 4 us, released 6 us into the
-* slot while still selected. Frames 1 and 2 run the rolling frame, and the
-* pixel stays selected through window 3 for the follower's linearity.
-VRSTB RSTB 0 pwl(0 0 5.99u 0 6u {vdd} 56.01u {vdd} 56.02u 0 59.99u 0 60u {vdd}
-+ 110.01u {vdd} 110.02u 0 113.99u 0 114u {vdd})
-VSELB SELB 0 pwl(0 0 6.75u 0 6.76u {vdd} 54u {vdd} 54.01u 0 60.75u 0 60.76u {vdd}
-+ 108u {vdd} 108.01u 0)
-VEN EN 0 pwl(0 1 6.75u 1 6.76u 0 54u 0 54.01u 1 60.75u 1 60.76u 0 108u 0 108.01u 1)
+* Row 0 of the 53.6 us rolling frame, selected for its 6.7 us slot: read
+* 3 us into the slot, reset for 3.6 us, released 0.1 us before the slot
+* ends. Frames 1 and 2 run the rolling frame, and the pixel stays selected
+* through window 3 for the follower's linearity.
+VRSTB RSTB 0 pwl(0 0 6.59u 0 6.6u {vdd} 56.61u {vdd} 56.62u 0 60.19u 0 60.2u {vdd}
++ 110.21u {vdd} 110.22u 0 113.79u 0 113.8u {vdd})
+VSELB SELB 0 pwl(0 0 6.7u 0 6.71u {vdd} 53.6u {vdd} 53.61u 0 60.3u 0 60.31u {vdd}
++ 107.2u {vdd} 107.21u 0)
+VEN EN 0 pwl(0 1 6.7u 1 6.71u 0 53.6u 0 53.61u 1 60.3u 1 60.31u 0 107.2u 0 107.21u 1)
 
 XDUT IN INT COL SELB RSTB IBIAS VCOM VRST VDD VSS bgmi_slice
 
@@ -40,20 +40,20 @@ CCOL COL 0 2p
 .control
 set num_threads=1
 save v(int) v(col) i(vdd) i(vrst)
-tran 10n 164u 0 20n
+tran 10n 163.8u 0 20n
 
 * Charge drawn from VDD and VRST, then everything on a 10 ns grid
 let qsup = integ(-i(vdd) - i(vrst))
 linearize v(int) v(col) qsup
 
-* INT over window 2: 21 samples from the release at 60 us to the read at 110 us
+* INT over window 2: 21 samples from the release at 60.2 us to the read at 110.2 us
 let x = vector(21)
 let y = vector(21)
 let ycol = vector(21)
 let k = 0
 while k < 21
-  let y[k] = v(int)[6000 + 250 * k]
-  let ycol[k] = v(col)[11500 + 245 * k]
+  let y[k] = v(int)[6020 + 250 * k]
+  let ycol[k] = v(col)[11480 + 245 * k]
   let k = k + 1
 end
 let slope = (mean(x * y) - mean(x) * mean(y)) / (mean(x * x) - mean(x) * mean(x))
@@ -61,22 +61,21 @@ let offset = mean(y) - slope * mean(x)
 let swing = y[0] - y[20]
 let inl = vecmax(abs(y - offset - slope * x)) / swing * 100
 
-* COL over window 3, from 1 us after the release at 114 us to the read at 164 us
+* COL over window 3, from 1 us after the release at 113.8 us to the read at 163.8 us
 let slope = (mean(x * ycol) - mean(x) * mean(ycol)) / (mean(x * x) - mean(x) * mean(x))
 let offset = mean(ycol) - slope * mean(x)
 let colswing = ycol[0] - ycol[20]
 let colinl = vecmax(abs(ycol - offset - slope * x)) / colswing * 100
 
-* Full-scale output on COL: reset level 0.6 us after the release, less the read
-let fs = v(col)[6060] - v(col)[11000]
+* Full-scale output on COL: reset level just before the release, less the read
+let fs = v(col)[6015] - v(col)[11020]
 
-* Reset level after a 4 us reset against the first release, which follows
-* the operating point and so a reset far longer than ten times 4 us
-let reset = abs(v(int)[6000] - v(int)[600]) * 1000
+* Reset level after a 3.6 us reset against the first release, which follows
+* the operating point and so a reset far longer than ten times 3.6 us
+let reset = abs(v(int)[6020] - v(int)[660]) * 1000
 
-* Supply current over one frame, 60.5 us to 114.5 us, holding one slot of
-* selection, one reset and one release
-let ipix = (qsup[11450] - qsup[6050]) / 54u * 1e6
+* Supply current over one frame, from the end of slot 2 to the end of slot 3
+let ipix = (qsup[11392] - qsup[6032]) / 53.6u * 1e6
 
 echo "inl_pct = $&inl"
 echo "swing_v = $&swing"
