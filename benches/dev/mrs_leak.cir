@@ -16,8 +16,10 @@ VINT INT 0 0.95
 * Sense each candidate switch
 VLVT INT DLVT 0
 VSVT INT DSVT 0
+VPIX INT DPIX 0
 XLVT DLVT RSTB VRST VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1
 XSVT DSVT RSTB VRST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
+XPIX DPIX RSTB VRST VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=3 nf=1
 
 .control
 set num_threads=1
@@ -27,8 +29,10 @@ option temp=85
 dc vint 0.95 0.45 -0.01
 let lvt = abs(i(vlvt))
 let svt = abs(i(vsvt))
+let pix = abs(i(vpix))
 meas dc lvt_85 max lvt
 meas dc svt_85 max svt
+meas dc pix_85 max pix
 
 * Sweep INT at 27 C
 option temp=27

@@ -7,7 +7,7 @@
 + irep=0.5n ibp=1n ibn=0.5n icas=10n vshp=0.15 vshn=0.15 vshc=0.2
 
 * Replicate MA1 with its drain at the fold level
-XMR RD VCOM VZR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1
+XMR RD VCOM VZR VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=12 nf=1
 IREP VZR VSS {irep}
 BRD RD VSS V=V(VDD)-vshp
 
@@ -15,9 +15,11 @@ BRD RD VSS V=V(VDD)-vshp
 EVZ VZ VSS VZR VSS 1
 
 * Bias the fold source and the output sink
-XDBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1
+XDBPA VBP VBP DBP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1
+XDBPB DBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1
 IBP VBP VSS {ibp}
-XDBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1
+XDBNA VBN VBN DBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1
+XDBNB DBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1
 IBN VDD VBN {ibn}
 
 * Bias the cascodes from diodes on level shifts

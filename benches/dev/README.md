@@ -20,7 +20,8 @@ ngspice reads the .spiceinit in this folder, which selects the HSPICE compatibil
 | snapshot_mimhigh.cir | hh (tt transistors, high MIM) | the same readout with the integrator at its high value | as snapshot.cir |
 | xtalk_bright.cir | tt | INT1 of a 1 nA pixel 2 us after its select edge, after row 0 was read with INT0 held at 0.364 V | int1_54, col_54 |
 | xtalk_dark.cir | tt | the same with INT0 held at 0.95 V | int1_54, col_54 |
-| mrs_leak.cir | ff, 1.14 V, 85 C and 27 C | the largest leakage of the reset switch into INT while INT is swept from 0.95 V to 0.45 V, for pfet_01v8_lvt (lvt) and pfet_01v8 (svt) | lvt_85, svt_85, lvt_27, svt_27 |
+| mrs_leak.cir | ff, 1.14 V, 85 C and 27 C | the largest leakage of the reset switch into INT while INT is swept from 0.95 V to 0.45 V, for pfet_01v8_lvt (lvt) and pfet_01v8 (svt) of 0.42 / 0.5 um and for the pixel's switch, a pfet_01v8_lvt of 0.6 / 3 um (pix) | lvt_85, svt_85, pix_85, lvt_27, svt_27 |
+| mrs_on.cir | ss, 1.14 V, -40 C | the conductance of the reset switch with INT within 10 mV of VRST, for the old pfet_01v8 (svt) and the pixel's switch (pix) | svt_m40, pix_m40 |
 | loop_1n.cir | tt | closed-loop peaking of the mirror output current and of the MI drain current at 1 nA | peak_out_db, peak_mi_db |
 | varactor_cv.cir | ss | capacitance of a 5 x 1 um cap_var_lvt at 0.25 V, 0.4 V and 1.0 V, the reason CC is a MIM | c_025, c_040, c_100, share_025, share_040 |
 
