@@ -31,15 +31,16 @@ XMDCAA VCASN VCASN CAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1
 XMDCAB CAS VCASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1
 
 * flipped voltage follower: a replica of MA1 at twice its current makes VZ,
-* and a thick-oxide sink takes the row's current while keeping FX high
-* enough for the replica to stay saturated when hot. The sink carries
-* 0.5 nA for each pixel plus 1 nA, 5 nA for the tile's 8 pixels. For a row
-* of N pixels widen MSINK to 0.42 um x N/8 (as fingers), so that FX stays
-* where it is; the bias branches do not change with the row length.
+* and a long thick-oxide sink takes the row's current while keeping FX
+* high enough for the replica to stay saturated at ff and 85 C. The sink
+* carries about 0.7 nA for each pixel plus 1.2 nA, 7 nA for the tile's 8
+* pixels. For a row of N pixels widen MSINK to 0.42 um x N/8 (as fingers),
+* so that FX stays where it is; the bias branches do not change with the
+* row length.
 XMFXA FX VBP FXS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1
 XMFXB FXS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1
 XMREP FX VCOM VZ VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=12 nf=2
-XMSINK VZ FX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1
+XMSINK VZ FX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 nf=1
 
 * FX is the follower's dominant pole. Without this capacitor the loop
 * rings or oscillates at tt and ff, with 1 pixel and with 8.

@@ -39,7 +39,7 @@ set sizes {
         MDCA   {kind nfet_01v8_lvt   w 0.42 l 20.0 nf 1 series 2}
         MFX    {kind pfet_01v8_lvt   w 0.42 l 20.0 nf 1 series 2}
         MREP   {kind nfet_01v8_lvt   w 3.0  l 12.0 nf 2 series 1}
-        MSINK  {kind nfet_g5v0d10v5  w 0.42 l 4.0  nf 1 series 1}
+        MSINK  {kind nfet_g5v0d10v5  w 0.42 l 16.0 nf 1 series 1}
         CFX    {kind cap_mim_m3_1    w 10.0 l 10.0}
     }
     operating {
