@@ -64,7 +64,7 @@ The tool is run as `tclsh tool/drs.tcl COMMAND`, and `tclsh tool/drs.tcl help` l
 
 The tile holds 1,368 transistors and 128 MIM capacitors, counted in sign-off's extracted netlist of `make signoff` on commit 333defa. Its ports are IN_r_c on the pads, COL_c on metal2 at the top edge, SELB_r, RSTB_r and IBIAS_r on metal3 at the left edge, and VCOM, VRST, VDD and VSS on the row halves' metal2 straps at the top edge. INT stays inside the tile.
 
-The row half is sized for the tile's 8 pixels. The follower's sink carries 0.5 nA for each pixel plus 1 nA, and for a row of N pixels it is widened to 0.42 um x N/8 so that its gate stays at the same level. IBIAS is 10 nA, drawn into the IBIAS port.
+The row half is sized for the tile's 8 pixels. The follower's sink carries about 0.7 nA for each pixel plus 1.2 nA, and for a row of N pixels it is widened to 0.42 um x N/8 so that its gate stays at the same level. The follower's loop is compensated at FX by CFX, a 10 x 10 um MIM, which makes FX the dominant pole. IBIAS is 10 nA, drawn into the IBIAS port.
 
 `make guard-ring` runs `tool/guard_ring.py` on the pixel, the slice and the tile. For every instance of bgmi_pixel it checks that a closed ring of p+ tap surrounds every gate of the pixel and that the ring is joined to the VSS label, names each pixel that fails with the place where its ring is open, and fails on a missing or unreadable GDS.
 
