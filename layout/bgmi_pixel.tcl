@@ -3,31 +3,42 @@
 source [file join [file dirname [info script]] bgmi_draw.tcl]
 draw_start bgmi_pixel devices
 
+# Find the gate contact of a device drawn with it below
+proc gatey_below {name y} {
+    return [expr {2.0 * $y - [gatey $name $y]}]
+}
+
+# Tie a spot of li to the metal2 shield above it
+proc shield_tap {x y} {
+    contact_li $x $y
+    strap12 $x $y
+}
+
 # Row lines on metal3, out from under the MIM plates
 set track [row_lines 30]
 
 # Guard ring of p+ tap on VSS
 guard_ring 30 30
 
-# VSS rails on local interconnect
-hline li 3.55 0 30 0.3
+# P rows in the VDD well: select and reset switches, MA3 and the MA2 stack
+set y_p1 1.95
+set y_p2 3.55
+set x_sel 1.9
+set x_rs 4.8
+set x_a3 6.24
+set x_a2 18.45
+mos MSEL $x_sel $y_p1
+mos MRS $x_rs $y_p1
+mos MA2B $x_a2 $y_p1
+mos MA3 $x_a3 $y_p2
+mos MA2A $x_a2 $y_p2
+rect nwell 1.0 0.96 28.95 2.8
+rect nwell 1.0 2.8 4.7 3.5
+rect nwell 4.7 2.8 28.95 4.1
+rect nwell 21.5 4.1 28.95 5.2
 
-# Row one: follower, select switch, reset switch and the amplifier's p-devices
-set y_sf 2.0
-set x_sf 3.2
-mos MSF $x_sf $y_sf
-set y_sel 2.1
-set x_sel 6.6
-mos MSEL $x_sel $y_sel
-set y_p 1.8
-set x_rs 8.4
-mos MRS $x_rs $y_p
-set x_a3 11.3
-mos MA3 $x_a3 $y_p
-set x_a2 17.7
-mos MA2 $x_a2 $y_p
-rect nwell 4.9 1.05 23.6 3.05
-set well_taps {5.45 2.55 22.85 1.6}
+# Tap the well beside the reset switch and above the MA2 stack's far end
+set well_taps {3.8 3.05 27.5 4.7}
 foreach {x y} $well_taps {
     rect nsd [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     square nsc $x $y 0.17
@@ -35,173 +46,265 @@ foreach {x y} $well_taps {
     contact_li $x $y
 }
 
-# Row two: the amplifier's n-devices
-set y_n 6.0
-set x_a1 8.0
-mos MA1 $x_a1 $y_n
-set x_a5 17.2
-mos MA5 $x_a5 $y_n
-set x_a4 23.7
-mos MA4 $x_a4 $y_n
+# Screen MA3's drain from the reset switch's gate with a VDD strip, and tap
+# RSTB at the gate's far end
+set x_rstb 6.0
+rect li 3.635 2.72 5.8 2.89
+rect li 3.635 2.72 3.965 3.135
+rect m1 3.64 2.74 5.8 2.9
 
-# Mirror stacks, one device a row, joined end to end
+# N rows: follower, MA1, MA4 and the MA5 stack
+set x_sf 2.2
+set y_sf 5.2
+set x_a1 14.6
+set y_a1 5.35
+set x_a4 6.39
+set x_a5 18.6
+set y_n1 7.1
+set y_n2 8.3
+mos MSF $x_sf $y_sf
+mos MA1 $x_a1 $y_a1
+mos MA4 $x_a4 $y_n1
+mos MA5A $x_a5 $y_n1
+mos MA5B $x_a5 $y_n2
+
+# Injection transistor in its own n-well, tied to IN by a tap below it.
+# DIN, X1 and X2 get short contacts and stay on li: Magic's extraction does
+# not screen contacts with the metal2 shield and would couple them to CINT.
+set x_i 3.0
+set y_m 10.35
+mos MI $x_i $y_m {diffcov 20 viasrc 0}
+set y_itap 8.5
+set x_itap [sd MI left $x_i]
+rect nwell 1.9 8.05 3.97 11.67
+rect nsd [expr {$x_itap - 0.25}] [expr {$y_itap - 0.25}] [expr {$x_itap + 0.25}] [expr {$y_itap + 0.25}]
+square nsc $x_itap $y_itap 0.17
+rect li [expr {$x_itap - 0.165}] [expr {$y_itap - 0.085}] [expr {$x_itap + 0.165}] [expr {$y_itap + 0.085}]
+contact_li $x_itap $y_itap
+
+# MN3 beside MI, its gate contact below so that DIN can leave above
+set x_c 6.6
+mos MN3 $x_c $y_m {topc 0 botc 1 diffcov 20 viasrc 0 viadrn 0}
+
+# Mirror stacks, one device a row, joined end to end on li, each gate with
+# a single hand-drawn contact onto the DIN line
 set x_m 18.6
+set x_tab 10.0
 set rows {MN1 MN1 MN1 MN1 MN2 MN2 MN2 MN2}
 set mirror_y {}
 for {set row 0} {$row < 8} {incr row} {
-    set y [expr {9.2 + 2.0 * $row}]
+    set y [expr {12.9 + 2.0 * $row}]
     lappend mirror_y $y
-    mos [lindex $rows $row][string index ABCDDCBA $row] $x_m $y
+    mos [lindex $rows $row][string index ABCDDCBA $row] $x_m $y \
+        {topc 0 botc 0 diffcov 20 viasrc 0 viadrn 0 viagate 0}
+    set y_pc [expr {$y + [dim MN1A w] / 2.0 + 0.28}]
+    rect poly [expr {$x_tab - 0.165}] [expr {$y + 0.5}] [expr {$x_tab + 0.165}] [expr {$y_pc + 0.165}]
+    square pc $x_tab $y_pc 0.17
+    rect li [expr {$x_tab - 0.165}] [expr {$y_pc - 0.085}] [expr {$x_tab + 0.165}] [expr {$y_pc + 0.165}]
 }
 set left_sd [sd MN1A left $x_m]
 set right_sd [sd MN1A right $x_m]
 foreach {row side} {0 right 1 left 2 right 3 left 4 right 5 left 6 right} {
-    set y1 [lindex [diffy MN1A [lindex $mirror_y $row]] 0]
-    set y2 [lindex [diffy MN1A [lindex $mirror_y [expr {$row + 1}]]] 1]
+    set y1 [expr {[lindex $mirror_y $row] - 0.17}]
+    set y2 [expr {[lindex $mirror_y [expr {$row + 1}]] + 0.17}]
     if {$side eq "right"} {
-        rect m1 [expr {$right_sd - 0.015}] $y1 [expr {$right_sd + 0.355}] $y2
+        rect li [expr {$right_sd - 0.085}] $y1 [expr {$right_sd + 0.255}] $y2
     } else {
-        rect m1 [expr {$left_sd - 0.42}] $y1 $left_sd $y2
+        rect li [expr {$left_sd - 0.42}] $y1 [expr {$left_sd + 0.085}] $y2
     }
 }
-set din_x $x_m
-vline m1 $din_x [gatey MN1A [lindex $mirror_y 0]] [gatey MN1A [lindex $mirror_y 7]] 0.3
-contact_li [expr {$left_sd - 0.2}] 16.0
-hline li 16.0 0 [expr {$left_sd - 0.06}] 0.25
+set y_top [lindex $mirror_y 7]
+set y_pc0 [expr {[lindex $mirror_y 0] + [dim MN1A w] / 2.0 + 0.28}]
+set y_pc7 [expr {$y_top + [dim MN1A w] / 2.0 + 0.28}]
+vline li $x_tab $y_pc0 $y_pc7 0.17
 
-# Mirror cascodes beside the first and last rows
-set x_c 5.5
-mos MN3 $x_c [lindex $mirror_y 0]
-mos MN4 $x_c [lindex $mirror_y 7]
-foreach device {MN3 MN4} row {0 7} {
-    set y [sdmid MN1A [lindex $mirror_y $row]]
-    hline li $y [sd $device right $x_c] $left_sd 0.17
+# MN4 beside the top row
+set x_c4 5.35
+mos MN4 $x_c4 $y_top {diffcov 20 viasrc 0}
+
+# Shield on metal2 under CINT's bottom plate, tied to VSS, clear of the IN
+# stack and with holes for the AOUT and INT stacks and the VCASN drop
+set x_out 2.6
+set y_out 12.5
+set y_int4 [sdmid MN4 $y_top]
+set x_int4 [sd MN4 left $x_c4]
+set x_vcasn 7.2
+rect m2 1.38 8.15 29.9 29.8
+rect m2 7.7 7.95 29.9 8.15
+box 1.38um 8.15um 2.7um 8.3um
+erase m2
+foreach {x y} [list $x_out $y_out $x_int4 $y_int4] {
+    box [expr {$x - 0.47}]um [expr {$y - 0.47}]um [expr {$x + 0.47}]um [expr {$y + 0.47}]um
+    erase m2
 }
-vline m1 6.05 [gatey MN3 [lindex $mirror_y 0]] [gatey MN4 [lindex $mirror_y 7]] 0.3
+box [expr {$x_vcasn - 0.44}]um 8.15um [expr {$x_vcasn + 0.44}]um 9.67um
+erase m2
 
-# Injection transistor in its own n-well, tied to IN
-set x_i 2.2
-set y_i 13.0
-mos MI $x_i $y_i
-rect nwell 1.1 10.6 3.2 14.4
-rect nsd 1.35 10.9 1.85 11.35
-square nsc 1.6 11.125 0.17
-rect li 1.435 11.04 1.765 11.21
-contact_li 1.6 11.125
+# VSS sheet on metal4 over the plates and the row lines, with holes for
+# the IN and AOUT stacks
+set x_in 2.2
+set y_in 7.8
+rect m4 0.2 0 28.75 30.0
+foreach {x y} [list $x_in $y_in $x_out $y_out] {
+    box [expr {$x - 0.99}]um [expr {$y - 0.99}]um [expr {$x + 0.99}]um [expr {$y + 0.99}]um
+    erase m4
+}
 
-# Integrator and compensation capacitors
+# Integrator and compensation capacitors. CINT's top-plate vias sit in a
+# strip beside CC, since CC's vias may not cross them, and CC's top plate is
+# narrowed so that its metal5 keeps 1.6 um from the bump pads.
 box 0 0 0 0
 place CINT cap_mim_m3_1 17.23 18.8 \
-    [list w [dim CINT w] l [dim CINT l] ccov +11]
-place CC cap_mim_m3_2 18.0 20.2 \
-    [list w [dim CC w] l [dim CC l]]
+    [list w [dim CINT w] l [dim CINT l] ccov +4]
+place CC cap_mim_m3_2 17.345 19.0 \
+    [list w [dim CC w] l [dim CC l] ccov -74]
 
-# VSS sheet on metal4 over the plates and the row lines
-rect m4 0.2 0 28.75 7.3
-rect m4 3.2 7.3 28.75 30.0
-stack34 2.5 25.0
-rect m4 2.0 24.6 3.3 25.4
-m1tom3 2.5 25.0
-contact_li 2.5 25.0
-hline li 25.0 0 2.6 0.25
+# VSS: metal4 sheet and shield down to the ring
+set x_vss 2.2
+set y_vss 24.5
+stack34 $x_vss $y_vss
+m1tom3 $x_vss $y_vss
+contact_li $x_vss $y_vss
+hline li $y_vss 0 [expr {$x_vss + 0.1}] 0.25
+foreach y {12.0 18.0 24.0} {
+    shield_tap 29.435 $y
+}
+foreach x {10.0 16.0 22.0 28.0} {
+    shield_tap $x 29.435
+}
 
-# IN: pad, via stack, MI source, well tap and MA1 gate
+# IN: pad, via stack, MA1 gate, MI source and well tap
 rect m5 0.8 0.8 9.6 9.6
-set in_x 1.6
-set in_y 8.3
-stack45 $in_x $in_y
-stack34 $in_x $in_y
-m1tom3 $in_x $in_y
-vline m1 $in_x [expr {[gatey MA1 $y_n] - 0.115}] 12.3 0.3
-hline m1 [gatey MA1 $y_n] [expr {$in_x - 0.15}] [expr {$x_a1 - 3.9}] 0.23
+stack45 $x_in $y_in
+stack34 $x_in $y_in
+m1tom3 $x_in $y_in
+set y_ingate [expr {[gatey MA1 $y_a1] + 0.03}]
+vline m1 $x_in [expr {$y_ingate - 0.115}] $y_in 0.23
+hline m1 $y_ingate [expr {$x_in - 0.115}] [expr {[sd MA1 left $x_a1] + 0.3}] 0.23
+rect m1 [expr {$x_in - 0.16}] [expr {$y_in - 0.16}] [expr {$x_itap + 0.115}] [expr {[sdmid MI $y_m] + 0.3}]
 
-# AOUT: CC's top plate, MI gate, MA3 and MA4 drains
-set aout_x 2.2
-set aout_y 19.5
-rect m5 1.4 18.7 9.5 20.3
-stack45 $aout_x $aout_y
-stack34 $aout_x $aout_y
-m1tom3 $aout_x $aout_y
-vline m1 $aout_x 6.75 $aout_y 0.3
-hline m1 6.9 2.05 [expr {[sd MA3 left $x_a3] + 0.16}] 0.3
-stack12 [sd MA3 left $x_a3] 6.9
-hline m2 6.9 [expr {[sd MA3 left $x_a3] - 0.15}] [expr {[sd MA4 right $x_a4] + 0.15}] 0.3
-vline m2 [sd MA3 left $x_a3] [sdmid MA3 $y_p] 6.9 0.3
-stack12 [sd MA3 left $x_a3] [sdmid MA3 $y_p]
-vline m2 [sd MA4 right $x_a4] [sdmid MA4 $y_n] 6.9 0.3
-stack12 [sd MA4 right $x_a4] [sdmid MA4 $y_n]
+# AOUT: MA3 and MA4 drains, MI gate, CC top plate
+set x_aout3 [sd MA3 left $x_a3]
+set x_aout4 [sd MA4 left $x_a4]
+set y_aoutjog 7.7
+set x_aoutjog 4.9
+set x_aoutup 4.05
+stack12 $x_aout3 [sdmid MA3 $y_p2]
+stack12 $x_aout4 [sdmid MA4 $y_n1]
+rect m2 [expr {$x_aout3 - 0.15}] [sdmid MA3 $y_p2] [expr {$x_aout4 + 0.15}] [expr {$y_aoutjog + 0.15}]
+hline m2 $y_aoutjog $x_aoutjog $x_aout4 0.3
+stack12 $x_aoutjog $y_aoutjog
+hline m1 $y_aoutjog [expr {$x_aoutup - 0.115}] $x_aoutjog 0.23
+set y_migate [gatey MI $y_m]
+vline m1 $x_aoutup $y_aoutjog [expr {$y_migate + 0.115}] 0.23
+hline m1 $y_migate [expr {$x_i + 0.4}] [expr {$x_aoutup + 0.115}] 0.23
+vline m1 $x_out $y_migate $y_out 0.23
+m1tom3 $x_out $y_out
+stack34 $x_out $y_out
+stack45 $x_out $y_out
+rect m5 1.8 [expr {$y_out - 0.8}] 11.8 [expr {$y_out + 0.8}]
 
-# DIN: MI drain, MN3 drain and the mirror gates
-set din_y 12.8
-stack12 [sd MI right $x_i] $din_y
-hline m2 $din_y [sd MI right $x_i] $din_x 0.3
-stack12 $din_x $din_y
-stack12 [sd MN3 left $x_c] [sdmid MN3 [lindex $mirror_y 0]]
-vline m2 [sd MN3 left $x_c] [sdmid MN3 [lindex $mirror_y 0]] $din_y 0.3
+# DIN: MI drain to MN3 drain, then up to the bottom row's gate contact
+set x_din3 [sd MN3 left $x_c]
+rect li [expr {[sd MI right $x_i] - 0.085}] [expr {$y_m - 0.095}] [expr {$x_din3 + 0.085}] [expr {$y_m + 0.075}]
+vline li $x_din3 [expr {$y_m - 0.1}] [expr {$y_pc0 + 0.085}] 0.17
+hline li $y_pc0 [expr {$x_din3 - 0.085}] $x_tab 0.17
 
-# VCASN down to its row line
-stack12 5.0 [gatey MN3 [lindex $mirror_y 0]]
-vline m2 5.0 [dict get $track VCASN] [gatey MN3 [lindex $mirror_y 0]] 0.3
-stack23 5.0 [dict get $track VCASN]
+# X1 and X2: cascode sources to the stack ends
+rect li [expr {$left_sd - 0.085}] [expr {$y_m - 0.1}] [expr {[sd MN3 right $x_c] + 0.085}] [expr {[lindex $mirror_y 0] + 0.17}]
+hline li [expr {$y_top - 0.03}] [sd MN4 right $x_c4] $left_sd 0.2
 
-# INT: metal3 tabs on CINT's bottom plate, MN4 drain, MRS drain, MSF gate
+# VCASN: row line up to MN3's gate on metal2, then over both cascodes on
+# metal1; an li strip over MN4's channel screens its drain from its source
+set y_gate3 [gatey_below MN3 $y_m]
+stack23 $x_vcasn [dict get $track VCASN]
+vline m2 $x_vcasn [dict get $track VCASN] $y_gate3 0.3
+stack12 $x_vcasn $y_gate3
+set x_cascode 6.3
+vline m1 $x_cascode $y_gate3 [gatey MN4 $y_top] 0.23
+vline li $x_cascode [lindex [diffy MN4 $y_top] 0] [gatey MN4 $y_top] 0.17
+
+# VSS at the stacks' common end and MA5B's source
+shield_tap [expr {$left_sd - 0.21}] [expr {([lindex $mirror_y 3] + [lindex $mirror_y 4]) / 2.0}]
+strap12 [sd MA5B left $x_a5] [sdmid MA5B $y_n2]
+
+# INT: via stacks onto CINT's bottom plate from MN4's drain and from the
+# drop to the reset switch and the follower
+set x_drop 3.6
+set y_drop 7.3
 proc int_contacts {} {
-    global x_c mirror_y
-    rect m3 3.9 22.7 6.2 23.4
-    set y [sdmid MN4 [lindex $mirror_y 7]]
-    stack12 [sd MN4 left $x_c] $y
-    stack23 [sd MN4 left $x_c] $y
-    rect m3 7.1 7.09 7.7 8.3
-    stack23 7.4 7.3
+    global x_int4 y_int4 x_drop y_drop
+    rect m3 3.9 22.7 5.0 23.4
+    rect m3 [expr {$x_int4 - 0.165}] [expr {$y_int4 - 0.2}] 5.0 [expr {$y_int4 + 0.2}]
+    stack12 $x_int4 $y_int4
+    stack23 $x_int4 $y_int4
+    rect m3 [expr {$x_drop - 0.15}] 7.1 5.4 8.3
+    stack23 $x_drop $y_drop
 }
 int_contacts
-set int_x 7.4
-vline m2 $int_x [sdmid MRS $y_p] 7.3 0.3
-stack12 $int_x [sdmid MRS $y_p]
-hline m1 [sdmid MRS $y_p] $int_x [expr {[sd MRS left $x_rs] + 0.115}] 0.3
-stack12 $int_x 3.29
-hline m1 3.29 3.05 [expr {$int_x + 0.15}] 0.28
-vline m1 3.2 [gatey MSF $y_sf] 3.43 0.3
+set y_intgate [gatey MSF $y_sf]
+set x_intgate 2.1
+set x_intrs [sd MRS left $x_rs]
+set y_intrs [expr {[sdmid MRS $y_p1] + 0.1}]
+vline m2 $x_drop $y_intgate $y_drop 0.3
+hline m2 $y_intgate [expr {$x_intgate - 0.16}] [expr {$x_drop + 0.15}] 0.3
+stack12 $x_intgate $y_intgate
+vline m2 $x_intrs $y_intrs $y_intgate 0.3
+stack12 $x_intrs $y_intrs
 
 # COL: follower source to the column line
 set col_x 0.95
 vline m2 $col_x 0 30 0.3
-hline m1 1.85 0.8 [expr {[sd MSF left $x_sf] + 0.115}] 0.3
-stack12 $col_x 1.85
+stack12 [sd MSF left $x_sf] 5.0
+hline m2 5.0 $col_x [sd MSF left $x_sf] 0.3
 
-# SFD: follower drain to the select switch
-hline li 1.85 [sd MSF right $x_sf] [sd MSEL left $x_sel] 0.2
+# SFD: follower drain to the select switch on li
+set x_sfd [sd MSF right $x_sf]
+vline li $x_sfd 1.55 [sdmid MSF $y_sf] 0.17
+hline li 1.65 [expr {[sd MSEL right $x_sel] - 0.085}] [expr {$x_sfd + 0.085}] 0.2
+
+# FOLD: MA3 source, MA2A drain and MA1 drain
+set y_fold 3.35
+hline li $y_fold [sd MA3 right $x_a3] [sd MA2A left $x_a2] 0.2
+stack12 [sd MA2A left $x_a2] [sdmid MA2A $y_p2]
+stack12 [sd MA1 left $x_a1] 4.8
+vline m2 [expr {([sd MA2A left $x_a2] + [sd MA1 left $x_a1]) / 2.0}] \
+    [sdmid MA2A $y_p2] 4.8 0.47
+
+# P2, NCAS and N5: the stacks' inner nodes
+rect m1 [expr {[sd MA2A right $x_a2] - 0.015}] [lindex [diffy MA2B $y_p1] 0] \
+    [expr {[sd MA2A right $x_a2] + 0.355}] [lindex [diffy MA2A $y_p2] 1]
+hline li 6.9 [sd MA4 right $x_a4] [sd MA5A left $x_a5] 0.2
+rect m1 [expr {$right_sd - 0.015}] [lindex [diffy MA5A $y_n1] 0] \
+    [expr {$right_sd + 0.355}] [lindex [diffy MA5B $y_n2] 1]
 
 # Row-line taps
 m1tom3 $x_sel [dict get $track SELB]
-m1tom3 $x_rs [dict get $track RSTB]
+vline m1 $x_sel [gatey MSEL $y_p1] [dict get $track SELB] 0.23
+m1tom3 $x_rstb [dict get $track RSTB]
 m1tom3 [sd MRS right $x_rs] [dict get $track VRST]
-foreach {x y} [list [sd MSEL right $x_sel] 1.6 [sd MA2 left $x_a2] 1.6 {*}$well_taps] {
-    vline m1 $x [dict get $track VDD] $y 0.23
+foreach {device x} [list MSEL [sd MSEL left $x_sel] MA2B [sd MA2B left $x_a2]] {
+    vline m1 $x [dict get $track VDD] [sdmid $device $y_p1] 0.23
     m1tom3 $x [dict get $track VDD]
 }
-vline m1 $x_a3 [gatey MA3 $y_p] [dict get $track VCP] 0.32
+foreach {x y} $well_taps {
+    stack12 $x $y
+    vline m2 $x [dict get $track VDD] $y 0.3
+    stack23 $x [dict get $track VDD]
+}
+vline m1 $x_a3 [dict get $track VCP] [gatey MA3 $y_p2] 0.23
 m1tom3 $x_a3 [dict get $track VCP]
-vline m1 $x_a2 [gatey MA2 $y_p] [dict get $track VBP] 0.32
-m1tom3 $x_a2 [dict get $track VBP]
-vline m1 $x_a5 [dict get $track VBN] [gatey MA5 $y_n] 0.32
-m1tom3 $x_a5 [dict get $track VBN]
-vline m1 $x_a4 [dict get $track VCN] [gatey MA4 $y_n] 0.32
-m1tom3 $x_a4 [dict get $track VCN]
-vline m1 [sd MA1 left $x_a1] [dict get $track VZ] [sdmid MA1 $y_n] 0.23
-m1tom3 [sd MA1 left $x_a1] [dict get $track VZ]
-
-# FOLD: MA1, MA2 and MA3 meet on metal2
-set fold_y 1.44
-hline m2 $fold_y [expr {[sd MA1 right $x_a1] - 0.15}] [expr {[sd MA2 right $x_a2] + 0.15}] 0.28
-stack12 [sd MA3 right $x_a3] [sdmid MA3 $y_p]
-stack12 [sd MA2 right $x_a2] [sdmid MA2 $y_p]
-vline m2 [sd MA1 right $x_a1] $fold_y [sdmid MA1 $y_n] 0.3
-stack12 [sd MA1 right $x_a1] [sdmid MA1 $y_n]
-
-# NCAS and MA5's source
-hline li [sdmid MA5 $y_n] [sd MA5 right $x_a5] [sd MA4 left $x_a4] 0.17
-vline li [sd MA5 left $x_a5] 3.55 [sdmid MA5 $y_n] 0.17
+set x_vbp 24.0
+vline m1 $x_vbp [gatey MA2B $y_p1] [dict get $track VBP] 0.23
+m1tom3 $x_vbp [dict get $track VBP]
+set x_vbn 25.0
+vline m1 $x_vbn [dict get $track VBN] [gatey MA5B $y_n2] 0.23
+m1tom3 $x_vbn [dict get $track VBN]
+set x_vcn 6.0
+stack12 $x_vcn [gatey MA4 $y_n1]
+vline m2 $x_vcn [dict get $track VCN] [gatey MA4 $y_n1] 0.3
+stack23 $x_vcn [dict get $track VCN]
+m1tom3 [sd MA1 right $x_a1] [dict get $track VZ]
 
 # Ports, in the schematic's order
 pin IN m5 4.0 4.0 5.0 5.0 1

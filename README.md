@@ -80,4 +80,4 @@ The row half is sized for the tile's 8 pixels. The follower's sink carries 0.5 n
 | VRST | reset level |
 | VDD, VSS | supplies |
 
-The layout is 30 x 30 um. The row lines run across the bottom of the cell on metal3, outside the footprint of the MIM plates, so that the switched lines RSTB and SELB never pass under a plate. CINT (cap_mim_m3_1, 23 x 21 um) has its bottom plate on INT and its metal4 top plate on VSS, which shields INT from the pad. The compensation capacitor CC (cap_mim_m3_2, 17 x 17 um) is stacked above it, with its metal4 bottom plate on VSS and its metal5 top plate on AOUT. A closed ring of p+ tap on VSS surrounds all devices. It is inset 0.315 um from the cell edge so that the implants of two abutted pixels keep their spacing.
+The layout is 30 x 30 um. The row lines run across the bottom of the cell on metal3, outside the footprint of the MIM plates, so that the switched lines RSTB and SELB never pass under a plate. CINT (cap_mim_m3_1, 23 x 21 um) has its bottom plate on INT and its metal4 top plate on VSS, which shields INT from the pad. The compensation capacitor CC (cap_mim_m3_2, 19 x 19 um) is stacked above it, with its metal4 bottom plate on VSS and its metal5 top plate on AOUT. A metal2 sheet on VSS under CINT's bottom plate screens INT from the mirror's gate line DIN and from the inner nodes of the mirror's stacks, which stay on li below it. A closed ring of p+ tap on VSS surrounds all devices. It is inset 0.315 um from the cell edge so that the implants of two abutted pixels keep their spacing.
