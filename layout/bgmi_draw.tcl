@@ -188,7 +188,7 @@ proc row_lines {width} {
 }
 
 # Ring the cell's devices with p+ tap, inset 0.315 um so that the implants
-# of two abutted cells keep their spacing, and lay a VSS rail on li
+# of two abutted cells keep their spacing
 proc guard_ring {width height} {
     set inner 0.315
     set outer 0.815
@@ -200,6 +200,14 @@ proc guard_ring {width height} {
         rect psd $x1 $y1 $x2 $y2
         rect li $x1 $y1 $x2 $y2
     }
+
+    # Run the ring's li out to the cell's edges, so that abutted cells share
+    # VSS on metal and not only through the substrate
+    foreach {x1 y1 x2 y2} [list 0 0 $width $outer 0 [expr {$height - $outer}] $width $height \
+            0 0 $outer $height [expr {$width - $outer}] 0 $width $height] {
+        rect li $x1 $y1 $x2 $y2
+    }
+
     for {set at 1.5} {$at < $width - 1.0} {set at [expr {$at + 2.0}]} {
         square psc $at $middle 0.17
         square psc $at [expr {$height - $middle}] 0.17
