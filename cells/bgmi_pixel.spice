@@ -32,7 +32,7 @@ XMN2C S2B DIN S2C VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1
 XMN2D S2C DIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1
 
 * integrator, top plate on VSS to shield INT from the pad
-XCINT VSS INT sky130_fd_pr__cap_mim_m3_1 w=23 l=21
+XCINT VSS INT sky130_fd_pr__cap_mim_m3_1 w=23 l=20
 
 * reset switch, long so that it stays on when cold and leaks little when hot
 XMRS INT RSTB VRST VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=3 nf=1

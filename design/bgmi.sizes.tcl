@@ -20,7 +20,7 @@ set sizes {
         MRS   {kind pfet_01v8_lvt  w 0.6  l 3.0  nf 1 series 1}
         MSF   {kind nfet_03v3_nvt  w 1.0  l 0.9  nf 1 series 1}
         MSEL  {kind pfet_01v8      w 1.0  l 0.15 nf 1 series 1}
-        CINT  {kind cap_mim_m3_1   w 23.0 l 21.0}
+        CINT  {kind cap_mim_m3_1   w 23.0 l 20.0}
         CC    {kind cap_mim_m3_2   w 19.0 l 19.0}
     }
     rowhalf {

@@ -154,7 +154,7 @@ foreach {x y} [list $x_in $y_in $x_out $y_out] {
 # strip beside CC, since CC's vias may not cross them, and CC's top plate is
 # narrowed so that its metal5 keeps 1.6 um from the bump pads.
 box 0 0 0 0
-place CINT cap_mim_m3_1 17.23 18.8 \
+place CINT cap_mim_m3_1 17.23 18.3 \
     [list w [dim CINT w] l [dim CINT l] ccov +4]
 place CC cap_mim_m3_2 17.345 19.0 \
     [list w [dim CC w] l [dim CC l] ccov -74]
