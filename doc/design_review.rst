@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the design review of the first plan (R1 to R14) to the fix in the design and to the test or run that covers it. A covering run that does not exist yet names the part that will bring it, and its row stands in ``signoff/pending``.
+This table follows every finding of the design reviews (R1 to R22) to the fix in the design and to the test or run that covers it. A covering run that does not exist yet names the part that will bring it, and its row stands in ``signoff/pending``.
 
 First review
 ------------
@@ -23,13 +23,13 @@ First review
    * - R2
      - CC drawn as an nfet gate gives 20 % to 90 % of its value as AOUT moves.
      - serious
-     - CC is a cap_mim_m3_2 of 17 x 17 um stacked over CINT. The cap_var_lvt was rejected, see below.
+     - CC is a cap_mim_m3_2 stacked over CINT, 19 x 19 um since the repairs after the first extraction. The cap_var_lvt was rejected, see below.
      - Own row ``peaking`` at every corner (pending ``bgmi:spec:peaking``).
    * - R3
      - The native follower at L = 0.5 um is in triode for the top 13 % of the ramp at ss.
      - serious
      - MSF at L = 0.9 um and VRST = 0.95 V.
-     - Own row ``col_inl`` at every corner. It needs the slice_ramp bench (pending ``bgmi:spec:col_inl``).
+     - Own row ``col_inl`` at every corner on the slice ramp, at most 0.051 % after extraction.
    * - R4
      - A native row-select switch leaks 40 nA to 80 nA into the column at 85 C.
      - serious
@@ -39,7 +39,7 @@ First review
      - At the low MIM corner a 60 us window takes INT under the mirror's floor.
      - serious
      - 50 us window from VRST = 0.95 V.
-     - The MIM crossings on the slice ramp, outside CI (pending ``plan:case:mim_crossings``).
+     - The MIM crossings of the slice ramp, outside CI, in ``signoff/crossings.toml``. Their figures are in ``doc/datasheet.md``.
    * - R6
      - With CINT's top plate on INT the pad couples the reset step into IN, and a bench that starts in reset cannot see it.
      - serious
@@ -59,7 +59,7 @@ First review
      - Shortening MN4 would not fail ``spec:inl``.
      - serious
      - Own row ``iflat`` on the integration current between INT = 0.95 V and 0.45 V, and the fault is aimed at it.
-     - The fault ``mn4_shortened`` (pending ``plan:fault:mn4_shortened``), which needs the slice_dc bench.
+     - The fault ``mn4_shortened``. The clean slice gives ``iflat`` of 0.039 %, 0.032 % and 0.057 % at tt, ss and ff after extraction, the planted one 0.243 %, 0.153 % and 0.511 %.
    * - R10
      - Dynamic range with the noise taken at full scale had 0 dB to 2 dB of margin.
      - minor
@@ -69,7 +69,7 @@ First review
      - Rin and the stretch row are below ngspice's default tolerances.
      - minor
      - reltol 1e-6 and vntol 1e-9 in the dc and ramp benches.
-     - Rin by dc differencing compared once with an .ac run on the slice (pending ``plan:check:rin_ac``).
+     - The Rin cross-check in the review after the first extraction, below.
    * - R12
      - .noise takes only a node voltage as its output.
      - minor
@@ -79,7 +79,7 @@ First review
      - The slice's supply row carried the column sink.
      - minor
      - The bench's column sink is on only while a pixel is selected.
-     - Row ``ipix_mc`` (pending ``bgmi:spec:ipix_mc``).
+     - Row ``ipix_mc``, at most 0.166 uA over 40 samples after extraction.
    * - R14
      - The tile is about 1,400 transistors, and one extracted transient takes 85 s to 140 s.
      - minor
@@ -91,7 +91,7 @@ Findings made while drawing the pixel
 
 **CC as a varactor.** A cap_var_lvt with its gate on AOUT and its well on VSS is in accumulation only well above 0.3 V. At ss it gives 28 % of its value at 1.0 V when biased at 0.25 V, and 60 % at 0.4 V, while AOUT reaches 0.27 V. With the gate on VDD the voltage across it falls to 0.31 V at ss. Neither way keeps CC independent of AOUT, so CC is a cap_mim_m3_2 stacked over CINT, with its top plate on metal5 beside the pad. The figures come from ``benches/dev/varactor_cv.cir`` (ss, run on the commit of 2026-12-20 that added it).
 
-**CINT's shape.** Magic's rules keep the MIM plate 1.34 um from unrelated metal3, and the ten metal3 row lines need 6.3 um at the bottom of the cell. A 22 x 22 um plate no longer fits, so CINT is 23 x 21 um, which gives 0.98 pF as before.
+**CINT's shape.** Magic's rules keep the MIM plate 1.34 um from unrelated metal3, and the ten metal3 row lines need 6.3 um at the bottom of the cell. A 22 x 22 um plate no longer fits, so CINT was drawn 23 x 21 um, which gives 0.98 pF as before. Since the shield of R16 it is 23 x 20 um.
 
 **Reset switch leakage.** With MRS a pfet_01v8_lvt of 0.42 / 0.5 um, its off current at ff, 1.14 V and 85 C reaches 78 pA at INT = 0.45 V. That is 0.8 % of 10 nA and moves along the ramp, so ``iflat`` would fail at the ff 85 C crossing, which the locked corners do not cover. MRS is a pfet_01v8 of the same size, which leaks 0.011 pA there. The figures come from ``benches/dev/mrs_leak.cir`` (ff at 1.14 V, 85 C and 27 C, run on the commit of 2026-12-20 that added it).
 
@@ -106,4 +106,130 @@ These cases were found by reading the plan and the specification. Each was run o
 
 **Case 2, column crosstalk through an unselected follower.** MSF's gate couples COL to INT by 2.1 fF to 2.8 fF while the pixel is unselected. A 1 nA pixel whose reset ends while a bright neighbour holds COL near 0.3 V reads 1.27 mV higher, 2 us after its own select edge, than the same pixel after a dark neighbour (``xtalk_bright.cir`` against ``xtalk_dark.cir``). That is more than twice the 0.5 mV limit of ``col_xtalk``. The case holds. The own row ``col_xtalk_seq`` holds the tile's column bench to 0.5 mV for a 1 nA pixel read after a 10 nA and after a dark neighbour. The fix belongs to the readout sequence: RSTB is released only while that row is selected and COL has settled, so that the level COL moves from is the pixel's own. The tile is not built yet (pending ``bgmi:spec:col_xtalk_seq``).
 
-**Case 3, MIM corners on a bench that CINT cannot affect.** At the low MIM corner the swing over 50 us is about 0.6 V and COL ends at 0.307 V with the pixel selected, 0.16 V above the sink's 0.15 V (``snapshot_mimlow.cir``). That still meets the rows, but the dc bench that the plan's crossings run cannot show it. The MIM high and low crossings must run the slice ramp with the pixel selected and check ``swing``, ``inl`` and ``col_inl`` against their limits; the temperature crossings keep the dc bench. The slice is not built yet, so the rule stands as ``plan:case:mim_crossings`` in the pending list.
+**Case 3, MIM corners on a bench that CINT cannot affect.** At the low MIM corner the swing over 50 us is about 0.6 V and COL ends at 0.307 V with the pixel selected, 0.16 V above the sink's 0.15 V (``snapshot_mimlow.cir``). That still meets the rows, but the dc bench that the plan's crossings run cannot show it. The MIM high and low crossings must run the slice ramp with the pixel selected and check ``swing``, ``inl`` and ``col_inl`` against their limits; the temperature crossings keep the dc bench. The slice ramp now runs at the MIM high and low corners with the pixel selected through its third window, and ``doc/datasheet.md`` gives the figures.
+
+Review after the first extraction
+---------------------------------
+
+The drawn tile of commit 63bacd0 was run after extraction on benches outside the project, at the three corners, two temperature crossings and 40 mismatch samples (R15 to R17), and the changed plan was read against the requirements (R18 to R22). The repairs are in the pixel, the row half and the slice benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - MRS, a pfet_01v8 of 0.42 / 0.5 um, passes 15 nA to 16 nA at ff and -40 C against the 10.3 nA that the mirror draws, so INT starts the window at 0.45 V to 0.58 V. At ss, -40 C and 1.14 V the pixel is dead.
+     - serious
+     - MRS is a pfet_01v8_lvt of 0.6 / 3 um, sized on its conductance near zero VDS: 3.52 uS at ss, -40 C and 1.14 V against at least 2.5 uS (``benches/dev/mrs_on.cir``), and 1.87 pA of leakage at ff, 85 C and 1.14 V with gmin at 1e-15 S against at most 3 pA (``benches/dev/mrs_leak.cir``).
+     - Own row ``reset_mv`` on the slice ramp at every corner (at most 0.0018 mV after extraction), and the temperature crossings of the slice ramp below (0.047 mV at ss, -40 C and 1.14 V).
+   * - R16
+     - 14.1 fF between CINT's metal3 bottom plate and the mirror gate DIN. The reset edge kicks DIN, which settles for about 5 us inside the window, and INL is 0.46 % to 0.61 %.
+     - serious
+     - A metal2 sheet on VSS lies between CINT's metal3 plate and the mirror, whose gates, stack joints and DIN wiring run on li and metal1 below it. The extracted coupling from INT to DIN fell from 14.07 fF to 0.007 fF, and to every inner node of the stacks to under 0.005 fF. The sheet adds about 45 fF to INT, so CINT was cut from 23 x 21 um to 23 x 20 um to keep the swing centred between the MIM corners.
+     - Rows ``inl_mc`` (at most 0.049 %) and ``col_inl`` (at most 0.051 %) on the extracted slice, and ``inl`` on the tile (pending ``bgmi:spec:inl``).
+   * - R17
+     - The detector bias error has a sigma of 9.4 mV over 40 samples and a worst sample of -35 mV, against 20 mV.
+     - serious
+     - See R18.
+     - Row ``bias_err_mc`` over 40 samples: sigma 4.18 mV, mean -0.84 mV, worst sample -15.9 mV after extraction.
+   * - R18
+     - Sizing the fold source alone cannot reach 5 mV of offset sigma, because the row half's pfets alone give 9.9 mV.
+     - serious
+     - Every term is budgeted (table below). The input devices MA1 (1.5 / 12 um) and MREP (two fingers of 1.5 / 12 um) are larger, and the current sources MA2, MA5, MFX, MDBP, MFP and MDBN are stacks of two 20 um devices.
+     - Row ``bias_err_mc`` over 40 samples, and the budget below against the simulated sigma.
+   * - R19
+     - A switch sized on its current at large VDS misses the 5 us reset, and a 1 pA leakage limit is tighter than iflat needs.
+     - serious
+     - As R15: at least 2.5 uS near zero VDS at ss, -40 C and 1.14 V, at most 3 pA at ff, 85 C and 1.14 V.
+     - As R15.
+   * - R20
+     - The tile's CI budget left out the three fpn22 samples.
+     - minor
+     - The tile benches come with the tile issue, which budgets them.
+     - The CI time written in the README at each issue that adds a bench.
+   * - R21
+     - Loose tolerances must not reach the dc bench.
+     - minor
+     - The slice dc bench keeps reltol 1e-6, vntol 1e-9 and abstol 1e-15.
+     - The Rin cross-check below.
+   * - R22
+     - An exact comparison of the sizes file is fragile.
+     - minor
+     - Comes with the sizing flow, which writes the sizes file.
+     - Not built yet (the sizing issue).
+
+The offset budget below takes the kit's threshold spread (5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt) and weighs each device by its transconductance over MA1's at the tt operating point of the schematic. MA1 carries 0.60 nA at 29.5 /V, the p-stacks 1.13 nA at 14.6 /V and the n-stacks 0.53 nA at 25 /V. MDBP's weight is MA2's less MFX's, because VBP moves both. MDBN and MFN drop out, because VBN scales MA5 and, through MFP, MA2 and MFX alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W x L (um)
+     - threshold sigma (mV)
+     - weight at IN
+     - share of the offset sigma (mV)
+   * - MA1
+     - 1.5 x 12
+     - 1.29
+     - 1
+     - 1.29
+   * - MA2
+     - 0.42 x 40, two in series
+     - 2.66
+     - 0.94
+     - 2.49
+   * - MA5
+     - 0.42 x 40, two in series
+     - 1.33
+     - 0.75
+     - 0.99
+   * - MREP
+     - 3 x 12
+     - 0.91
+     - 1
+     - 0.91
+   * - MFX
+     - 0.42 x 40, two in series
+     - 2.66
+     - 0.50
+     - 1.32
+   * - MDBP
+     - 0.42 x 40, two in series
+     - 2.66
+     - 0.44
+     - 1.17
+   * - MFP
+     - 0.84 x 40, two in series
+     - 0.94
+     - 0.75
+     - 0.71
+
+The root sum of squares is 3.64 mV, 2.97 mV from the pixel and 2.10 mV from the row half. The kit's mismatch models give 4.21 mV on the schematic and 4.18 mV after extraction over seeds 1 to 40, so the hand budget reads 13 % low.
+
+Findings made while repairing the slice
+---------------------------------------
+
+These were found on the slice benches and on development runs while the repairs above were made. Figures marked as schematic come from ``signoff sim --schematic``, the others from sign-off's extracted netlists, all on the commits of 2026-12-20 that carry the repairs.
+
+**The row's follower loop had no phase margin.** The flipped voltage follower that makes VZ was not compensated. ``benches/dev/fvf_loop.cir`` on the schematic of commit 63bacd0 gives a loop whose gain is still above unity where its phase passes -180 degrees, and a 0.2 nA step into VZ swung VZ by up to 0.25 V at tt and ff (schematic). With the larger MA1 and MREP, VZ fell into a relaxation oscillation of 0.15 V with a period of about 25 us, and INL reached 1 % (schematic). CFX, a 10 x 10 um MIM from FX to VSS, makes FX the dominant pole. The loop then crosses unity at 14 kHz with 67 degrees of margin at tt with 8 pixels (``fvf_loop.cir``), and at 9 kHz to 21 kHz with 66 to 73 degrees at tt, ss, ff and both temperature crossings, with 1 pixel and with 8 (a development script that is not in the project). Covered by ``inl_mc`` and ``col_inl`` on the slice, and by the tile rows once the tile benches exist.
+
+**The replica left saturation at ff and 85 C.** With the larger replica, FX sat only 59 mV above VZ at ff, 85 C and 1.14 V, and the bias error there was -9.1 mV (schematic). MSINK was lengthened from 4 um to 16 um. FX now stays at least 0.15 V above VZ and VDD at least 0.28 V above FX at every corner and crossing (schematic), and the bias error at that crossing is -2.1 mV after extraction.
+
+**The mirror's flatness had 0.2 % of margin at ff.** After the other changes, ``iflat`` read 0.0998 % at ff on the schematic, because X2 sits at only 0.155 V there and the cascode's gain was about 88. MN3 and MN4 are 2 / 4 um instead of 1 / 2 um, and ``iflat`` is 0.057 % at ff after extraction.
+
+**A 2 us read left COL 6.5 mV short of its level.** With the 0.5 uA sink slewing the 2 pF column, COL had not settled 2 us after the select edge (schematic). The frame gives the read 3 us, which leaves 0.2 mV (``doc/datasheet.md``).
+
+**The bench's column sink entered the pixel FPN.** With a sink of 2 / 1 um in the slice ramp, the full-scale output had a sigma over mean of 2.24 % against 2 % (schematic). The sink belongs to the column, whose FPN equation (2.2) of the thesis removes, so the bench's sink is drawn 20 / 10 um. ``fpn`` is then 1.37 % after extraction.
+
+**Two-finger devices of 2 um fingers stop the standard models.** nfet_01v8_lvt with nf = 2 and fingers of 2.0 um or 2.1 um (L from 8 um to 20 um) gives a negative Vsat at ss and ff at 85 C in ``libs.tech/combined/sky130.lib.spice``, and ngspice stops. Sign-off's models load it. MREP uses fingers of 1.5 um, which both load.
+
+**The pixel's VSS reached the row half only through the substrate.** The redrawn pixel has no li rail across the cell, and sign-off's LVS flagged the slice and the tile. The guard ring's li now runs out to every cell edge, so abutted cells join VSS on metal.
+
+**Loop peaking moved towards its limit.** The own row ``peaking`` has no bench yet (pending ``bgmi:spec:peaking``). On a development AC run of the schematic slice at 1 nA, the peaking of the mirror output rose from 0.65 dB to about 1.0 dB with the larger MA1, the stacks and CFX, against 1.25 dB. CC was enlarged from 17 x 17 um to 19 x 19 um, which gives 0.76 dB to 0.91 dB at tt, ss and ff on the schematic, and 0.71 dB to 0.96 dB on the extracted slice. That deck is not in the project, so the row stays pending until the loop bench exists.
+
+**Rin cross-check.** The review's dc differencing gave 1.955 kohm and its .ac run 2.51 kohm at 1 mHz. On the old slice of commit 63bacd0, dc differencing, .tf and .ac from 0.1 uHz to 10 mHz all give 2.512 kohm at ngspice's default gmin, and all give 1.950 kohm with gmin at 1e-15 S. The difference is gmin and not a pole below 1 mHz: the 1 pS shunt on every node loads AOUT, whose own resistance is far higher, and so cuts the amplifier's dc gain. The first pole of Rin lies near 1 Hz. ``benches/rin_check.cir`` runs the three methods on the extracted slice at tt (``signoff sim signoff/crossings.toml rin_check --corner tt``). At the default gmin they give 2.2457, 2.2458 and 2.2458 kohm, and at 1e-15 S 1.6433, 1.6408 and 1.6408 kohm. The ``rin`` rows are judged at the default gmin, which gives the higher figure.

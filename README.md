@@ -35,10 +35,11 @@ The last line of `signoff run signoff/bgmi.toml` gives the verdict. Only SIGNOFF
 | cells/ | hand-written schematics, one .subckt per cell; the tile's netlist is written to build/netlists by tool/tile_netlist.tcl |
 | layout/ | Magic Tcl scripts that draw the pixel and the row half with the kit's device generators, and assemble the slice and the tile from them |
 | tool/ | the sizing tool (package `drs`: ngspice driver, tables), the sizes check and the guard-ring check |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the locked limits, the pending list, and crossings.toml, the crossing corners for `signoff sim` |
+| benches/ | the slice's sign-off benches (slice_dc.cir, slice_ramp.cir), and rin_check.cir, which signoff/crossings.toml runs outside CI |
 | benches/dev/ | development benches, not used by sign-off |
 | tests/ | the test runner, its tests, their inputs in cases/ and the planted faults in faults/ |
-| doc/ | the design review table and the tool's benchmark |
+| doc/ | the datasheet (rolling frame, slice figures, crossings), the design review table and the tool's benchmark |
 
 Build output goes to build/, which is never committed.
 
@@ -62,7 +63,7 @@ The tool is run as `tclsh tool/drs.tcl COMMAND`, and `tclsh tool/drs.tcl help` l
 | bgmi_slice | one row half and one pixel, wired as in the tile, the cell of the mismatch rows | 70 x 30 um |
 | bgmi_tile | 8 row halves on the left, each driving a row of 8 pixels | 280 x 240 um |
 
-The tile holds 1,368 transistors and 128 MIM capacitors, counted in sign-off's extracted netlist of `make signoff` on commit 333defa. Its ports are IN_r_c on the pads, COL_c on metal2 at the top edge, SELB_r, RSTB_r and IBIAS_r on metal3 at the left edge, and VCOM, VRST, VDD and VSS on the row halves' metal2 straps at the top edge. INT stays inside the tile.
+The tile holds 1,536 transistors and 136 MIM capacitors, counted in sign-off's extracted netlist of `make signoff` on commit 684536c. Its ports are IN_r_c on the pads, COL_c on metal2 at the top edge, SELB_r, RSTB_r and IBIAS_r on metal3 at the left edge, and VCOM, VRST, VDD and VSS on the row halves' metal2 straps at the top edge. INT stays inside the tile.
 
 The row half is sized for the tile's 8 pixels. The follower's sink carries about 0.7 nA for each pixel plus 1.2 nA, and for a row of N pixels it is widened to 0.42 um x N/8 so that its gate stays at the same level. The follower's loop is compensated at FX by CFX, a 10 x 10 um MIM, which makes FX the dominant pole. IBIAS is 10 nA, drawn into the IBIAS port.
 
@@ -80,4 +81,4 @@ The row half is sized for the tile's 8 pixels. The follower's sink carries about
 | VRST | reset level |
 | VDD, VSS | supplies |
 
-The layout is 30 x 30 um. The row lines run across the bottom of the cell on metal3, outside the footprint of the MIM plates, so that the switched lines RSTB and SELB never pass under a plate. CINT (cap_mim_m3_1, 23 x 21 um) has its bottom plate on INT and its metal4 top plate on VSS, which shields INT from the pad. The compensation capacitor CC (cap_mim_m3_2, 19 x 19 um) is stacked above it, with its metal4 bottom plate on VSS and its metal5 top plate on AOUT. A metal2 sheet on VSS under CINT's bottom plate screens INT from the mirror's gate line DIN and from the inner nodes of the mirror's stacks, which stay on li below it. A closed ring of p+ tap on VSS surrounds all devices. It is inset 0.315 um from the cell edge so that the implants of two abutted pixels keep their spacing.
+The layout is 30 x 30 um. The row lines run across the bottom of the cell on metal3, outside the footprint of the MIM plates, so that the switched lines RSTB and SELB never pass under a plate. CINT (cap_mim_m3_1, 23 x 20 um) has its bottom plate on INT and its metal4 top plate on VSS, which shields INT from the pad. The compensation capacitor CC (cap_mim_m3_2, 19 x 19 um) is stacked above it, with its metal4 bottom plate on VSS and its metal5 top plate on AOUT. A metal2 sheet on VSS under CINT's bottom plate screens INT from the mirror's gate line DIN and from the inner nodes of the mirror's stacks, which stay on li below it. A closed ring of p+ tap on VSS surrounds all devices. It is inset 0.315 um from the cell edge so that the implants of two abutted pixels keep their spacing, and its li runs out to the cell's edges so that abutted cells share VSS on metal.

@@ -25,3 +25,41 @@ Each column is shared by the 8 rows of the tile, and the rows take turns on it i
 RSTB is released only while its row is selected and COL has settled at the pixel's own reset level. A pixel whose reset ends while another row drives COL takes that row's level through the follower's gate capacitance (see case 2 in the design review table).
 
 Do not reset every row at once and read them in turn. The later rows then integrate longer, and at the low MIM corner their INT runs under the mirror's floor (case 1 of the design review table).
+
+## Slice figures
+
+These figures come from `signoff run signoff/bgmi.toml` on commit 684536c of 2026-12-20, on sign-off's extracted slice (one row half and one pixel). The corner rows run at tt (27 C, 1.2 V), ss (85 C, 1.14 V) and ff (-40 C, 1.26 V), and the mismatch rows over seeds 1 to 40 at tt.
+
+| row | limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| iflat, change of the integration current from INT = 0.95 V to 0.45 V | at most 0.1 % | 0.039 % | 0.032 % | 0.057 % |
+| col_inl, linearity of COL over the window | at most 0.1 % | 0.038 % | 0.033 % | 0.051 % |
+| reset_mv, INT at the window's start against a long reset | at most 1 mV | 0.0014 mV | 0.0001 mV | 0.0018 mV |
+
+| row | limit | over 40 samples |
+| --- | --- | --- |
+| fpn, sigma over mean of the full-scale output on COL | at most 2 % | 1.37 % |
+| inl_mc | at most 0.1 % | worst 0.049 % |
+| swing_mc | at least 0.4 V | least 0.482 V, mean 0.495 V |
+| rin_mc | at most 10 kohm | worst 3.41 kohm |
+| ipix_mc | at most 1 uA | worst 0.166 uA |
+| bias_err_mc | at most 20 mV | worst 15.97 mV, sigma 4.18 mV, mean -0.84 mV |
+
+The same benches print the tile's figures on the slice too. At tt, ss and ff INL is 0.044 %, 0.037 % and 0.058 %, the swing 0.496 V at each corner, Rin 2.25, 2.87 and 1.88 kohm, and the bias error 0.93, 1.53 and 0.50 mV.
+
+## Crossings
+
+The crossings run the slice benches outside CI, with `signoff sim signoff/crossings.toml slice_ramp --corner NAME --samples 0` (and `slice_dc` for the temperature crossings), on the extracted slice of commit 684536c of 2026-12-20. The MIM corners set the kit's resistors and capacitors both high or both low.
+
+| corner | INL | swing | col_inl | reset_mv |
+| --- | --- | --- | --- | --- |
+| ss, -40 C, 1.14 V | 0.040 % | 0.496 V | 0.058 % | 0.033 mV |
+| ff, 85 C, 1.14 V | 0.056 % | 0.496 V | 0.046 % | 0.0014 mV |
+| tt, MIM high | 0.045 % | 0.446 V | 0.024 % | 0.0008 mV |
+| tt, MIM low | 0.044 % | 0.555 V | 0.058 % | 0.0019 mV |
+| ss, MIM high | 0.038 % | 0.446 V | 0.019 % | 0.0023 mV |
+| ss, MIM low | 0.038 % | 0.555 V | 0.060 % | 0.0009 mV |
+| ff, MIM high | 0.057 % | 0.446 V | 0.037 % | 0.0014 mV |
+| ff, MIM low | 0.059 % | 0.555 V | 0.071 % | 0.0023 mV |
+
+At ss, -40 C and 1.14 V the slice dc bench gives Rin 1.92 kohm, a bias error of 0.13 mV and iflat 0.047 %. At ff, 85 C and 1.14 V it gives 5.27 kohm, 2.23 mV and 0.054 %. The swing has its least margin at the MIM high corner, 0.446 V against 0.4 V, and INT ends lowest at the MIM low corner, near 0.40 V.
