@@ -12,7 +12,7 @@ which draws every layout from its script, holds the netlists to the sizes file a
 
     make check
 
-which runs the unit tests, builds everything from source, checks the guard ring of every pixel, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`. On two cores (`taskset -c 0,1`) `.ci/run` took 119 s on commit 333defa of 2026-12-20, most of it in sign-off's LVS and extraction of the tile.
+which runs the unit tests, builds everything from source, checks the guard ring of every pixel, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`. On two cores (`taskset -c 0,1`) `.ci/run` took 242 s on commit 516a19e of 2026-12-20, most of it in sign-off's slice benches (3 corners and 40 mismatch samples each for slice_dc and slice_ramp) and in its LVS and extraction of the tile.
 
 ## What you need
 
