@@ -45,6 +45,8 @@ These figures come from `signoff run signoff/bgmi.toml` on commit 684536c of 202
 | ipix_mc | at most 1 uA | worst 0.166 uA |
 | bias_err_mc | at most 20 mV | worst 15.97 mV, sigma 4.18 mV, mean -0.84 mV |
 
+A second set of 40 seeds (`signoff run signoff/bgmi.toml --only spec --seed 1001` on commit 5f4ff24, whose circuits and layouts are those of 684536c) gives fpn 1.48 %, inl_mc 0.052 %, swing_mc 0.477 V, rin_mc 4.02 kohm, ipix_mc 0.162 uA and bias_err_mc 9.83 mV, with a bias error sigma of 3.58 mV.
+
 The same benches print the tile's figures on the slice too. At tt, ss and ff INL is 0.044 %, 0.037 % and 0.058 %, the swing 0.496 V at each corner, Rin 2.25, 2.87 and 1.88 kohm, and the bias error 0.93, 1.53 and 0.50 mV.
 
 ## Crossings
