@@ -75,7 +75,8 @@ namespace eval ::bench::tests {
         return $points
     }
 
-    proc samples {start bumpAt height {step 2.5}} {
+    # Samples of that ramp, one every step from its start
+    proc samples {bumpAt height {step 2.5}} {
         set values {}
         for {set index 0} {$index < 21} {incr index} {
             set level [expr {0.95 - 0.01 * $index * $step}]
@@ -116,23 +117,23 @@ namespace eval ::bench::tests {
     test bench-ramp-inl-past {a bump just past 0.1 % reads as such} -body {
         set height 0.00055125
         set values [measure slice_ramp inl-past [rampCircuit intBump [list 10 $height]]]
-        set expected [inl [samples 60.2 10 $height]]
+        set expected [inl [samples 10 $height]]
         list [near [dict get $values inl_pct] $expected 0.001] [expr {$expected > 0.1}]
     } -result {1 1}
 
     test bench-ramp-inl-dip {a dip reads as a bump of the same size} -body {
         set values [measure slice_ramp inl-dip [rampCircuit intBump {10 -0.00055125}]]
-        near [dict get $values inl_pct] [inl [samples 60.2 10 -0.00055125]] 0.001
+        near [dict get $values inl_pct] [inl [samples 10 -0.00055125]] 0.001
     } -result 1
 
     test bench-ramp-inl-early {a bump near the start is fitted as a second computation fits it} -body {
         set values [measure slice_ramp inl-early [rampCircuit intBump {3 0.0004}]]
-        near [dict get $values inl_pct] [inl [samples 60.2 3 0.0004]] 0.001
+        near [dict get $values inl_pct] [inl [samples 3 0.0004]] 0.001
     } -result 1
 
     test bench-ramp-col-inl {COL's linearity is taken over window 3 alone} -body {
         set values [measure slice_ramp col-inl [rampCircuit colBump {17 0.0006} intBump {10 0.0}]]
-        list [near [dict get $values col_inl_pct] [inl [samples 114.8 17 0.0006 2.45]] 0.001] \
+        list [near [dict get $values col_inl_pct] [inl [samples 17 0.0006 2.45]] 0.001] \
             [near [dict get $values inl_pct] 0.0 0.001]
     } -result {1 1}
 
