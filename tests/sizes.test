@@ -26,6 +26,20 @@ namespace eval ::sizes::tests {
         sizes::compare $sizes [sizes::spice_devices [path $spice] bgmi_pixel] {*}$args
     }
 
+    # Compare a small case schematic with the named devices of the frozen sizes file
+    proc compareSome {spice names args} {
+        set sizes [sizes::load [path tests/cases/sizes_base.sizes.tcl]]
+        dict set sizes devices [dict filter [dict get $sizes devices] script {name device} {
+            expr {$name in $names}
+        }]
+        sizes::compare $sizes [sizes::spice_devices [path $spice] bgmi_pixel] {*}$args
+    }
+
+    # Read the pixel cell of a case schematic
+    proc spice {name} {
+        sizes::spice_devices [path tests/cases/$name] bgmi_pixel
+    }
+
     # Run the command line and keep its exit code and last line
     proc command {args} {
         set script [path tool/check_sizes.tcl]
@@ -70,6 +84,18 @@ namespace eval ::sizes::tests {
         compareWith tests/cases/sizes_w_inside.spice
     } -result {}
 
+    test sizes-w-narrow-past-tolerance {W 0.11 % narrow is a mismatch} -body {
+        compareSome tests/cases/sizes_w_narrow.spice MA1
+    } -result {{MA1: XMA1 W 0.41953 um, sizes has 0.42 um}}
+
+    test sizes-l-inside-tolerance {L 0.09 % long passes} -body {
+        compareSome tests/cases/sizes_l_inside.spice MA1
+    } -result {}
+
+    test sizes-l-past-tolerance {L 0.11 % long is a mismatch} -body {
+        compareSome tests/cases/sizes_l_past.spice MA1
+    } -result {{MA1: XMA1 L 8.009 um, sizes has 8 um}}
+
     test sizes-tolerance-argument {a wider tolerance accepts W 0.11 % wide} -body {
         compareWith tests/cases/sizes_w_past.spice 0.002
     } -result {}
@@ -103,6 +129,10 @@ namespace eval ::sizes::tests {
         sizes::compare $sizes [sizes::spice_devices [path cells/bgmi_pixel.spice] bgmi_pixel]
     } -result {{MSF: XMSF nf 1, sizes has 2} {MSEL: XMSEL is pfet_01v8, sizes has pfet_01v8_lvt}}
 
+    test sizes-multiplier {an instance with m=2 is a mismatch} -body {
+        compareSome tests/cases/sizes_multiplier.spice MA1
+    } -result {{MA1: XMA1 has m=2, sizes has no multiplier}}
+
     # Reject sizes files that cannot be read
     test sizes-file-missing {a missing sizes file is an error} -body {
         sizes::load [path tests/cases/sizes_absent.sizes.tcl]
@@ -122,6 +152,28 @@ namespace eval ::sizes::tests {
         sizes::load [path tests/cases/sizes_series_zero.sizes.tcl]
     } -returnCodes error -match glob \
         -result {*sizes_series_zero.sizes.tcl: device MN2 has series "0", not a positive integer}
+
+    test sizes-series-above-letters {a sizes file with series 27, past the letters A to Z} -body {
+        sizes::load [path tests/cases/sizes_series_27.sizes.tcl]
+    } -returnCodes error -match glob \
+        -result {*sizes_series_27.sizes.tcl: device MN1 has series above 26}
+
+    test sizes-unknown-key {a sizes file with a device key the check does not know} -body {
+        sizes::load [path tests/cases/sizes_unknown_key.sizes.tcl]
+    } -returnCodes error -match glob \
+        -result {*sizes_unknown_key.sizes.tcl: device MA1 has unknown key m}
+
+    test sizes-no-kind {a sizes file with a device that has no kind} -body {
+        sizes::load [path tests/cases/sizes_no_kind.sizes.tcl]
+    } -returnCodes error -match glob -result {*sizes_no_kind.sizes.tcl: device MA1 has no kind}
+
+    test sizes-no-w {a sizes file with a device that has no W} -body {
+        sizes::load [path tests/cases/sizes_no_w.sizes.tcl]
+    } -returnCodes error -match glob -result {*sizes_no_w.sizes.tcl: device MA1 has no w}
+
+    test sizes-no-l {a sizes file with a device that has no L} -body {
+        sizes::load [path tests/cases/sizes_no_l.sizes.tcl]
+    } -returnCodes error -match glob -result {*sizes_no_l.sizes.tcl: device MA1 has no l}
 
     test sizes-no-window {a sizes file without window_us} -body {
         sizes::load [path tests/cases/sizes_no_window.sizes.tcl]
@@ -149,6 +201,49 @@ namespace eval ::sizes::tests {
     test sizes-subckt-missing {a subcircuit the schematic does not define} -body {
         sizes::spice_devices [path cells/bgmi_pixel.spice] bgmi_pix
     } -returnCodes error -match glob -result {*bgmi_pixel.spice: no subcircuit bgmi_pix}
+
+    test sizes-not-x {a schematic with an M device} -body {
+        spice sizes_not_x.spice
+    } -returnCodes error -match glob \
+        -result {*sizes_not_x.spice:4: MA1 is not an X instance, only sky130_fd_pr__ devices can be checked}
+
+    test sizes-other-model {a schematic with a model outside the PDK} -body {
+        spice sizes_other_model.spice
+    } -returnCodes error -match glob \
+        -result {*sizes_other_model.spice:4: XMA1 has model nokit_nfet_01v8_lvt, not a sky130_fd_pr__ device}
+
+    test sizes-no-ends {a schematic whose cell has no .ends} -body {
+        spice sizes_no_ends.spice
+    } -returnCodes error -match glob -result {*sizes_no_ends.spice: subcircuit bgmi_pixel has no .ends}
+
+    test sizes-named-twice {a schematic with one instance name twice, in two cases} -body {
+        spice sizes_named_twice.spice
+    } -returnCodes error -match glob -result {*sizes_named_twice.spice:5: XMA1 appears twice}
+
+    test sizes-continuation-first {a continuation line ahead of any statement} -body {
+        spice sizes_continuation_first.spice
+    } -returnCodes error -match glob \
+        -result {*sizes_continuation_first.spice:3: continuation line with nothing to continue}
+
+    test sizes-param-inside {a .param line inside the cell is an error} -body {
+        spice sizes_param.spice
+    } -returnCodes error -match glob \
+        -result {*sizes_param.spice:4: .param inside subcircuit bgmi_pixel cannot be checked}
+
+    test sizes-include-inside {a .include line inside the cell is an error} -body {
+        spice sizes_include.spice
+    } -returnCodes error -match glob \
+        -result {*sizes_include.spice:5: .include inside subcircuit bgmi_pixel cannot be checked}
+
+    test sizes-nested-subckt {a subcircuit nested inside the cell is an error} -body {
+        spice sizes_nested.spice
+    } -returnCodes error -match glob \
+        -result {*sizes_nested.spice:5: subcircuit bgmi_extra nested inside bgmi_pixel cannot be checked}
+
+    test sizes-defined-twice {a schematic that defines the cell twice} -body {
+        spice sizes_defined_twice.spice
+    } -returnCodes error -match glob \
+        -result {*sizes_defined_twice.spice:7: subcircuit bgmi_pixel defined again, first at line 3}
 
     # Check the row half's group
     test sizes-rowhalf-agrees {committed row half schematic agrees with its group} -body {
@@ -181,4 +276,8 @@ namespace eval ::sizes::tests {
     test sizes-command-error {the command stops on a garbled sizes file} -body {
         command [path tests/cases/sizes_garbled.sizes.tcl] [path cells/bgmi_pixel.spice] bgmi_pixel
     } -match glob -result {2 {sizes: error: *sizes_garbled.sizes.tcl:7: *}}
+
+    test sizes-command-param {the command stops on a .param line inside the cell} -body {
+        command [path tests/cases/sizes_base.sizes.tcl] [path tests/cases/sizes_param.spice] bgmi_pixel
+    } -match glob -result {2 {sizes: error: *sizes_param.spice:4: .param inside subcircuit*}}
 }

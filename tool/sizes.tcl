@@ -177,35 +177,38 @@ proc sizes::spice_devices {path subckt} {
 
     # Collect the X instances of the subcircuit
     set devices {}
-    set depth 0
-    set found 0
+    set inside 0
+    set first 0
     foreach entry $lines {
         lassign $entry number line
         set where "$path:$number"
         regsub -all {\s*=\s*} $line "=" line
         set tokens [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $tokens 0]]
-        if {$keyword eq ".subckt"} {
-            if {$depth > 0} {
-                incr depth
-            } elseif {!$found && [string equal -nocase [lindex $tokens 1] $subckt]} {
-                set found 1
-                set depth 1
+
+        # Find the subcircuit, and read on to catch a second one of the same name
+        if {!$inside} {
+            if {$keyword eq ".subckt" && [string equal -nocase [lindex $tokens 1] $subckt]} {
+                if {$first} {
+                    error "$where: subcircuit $subckt defined again, first at line $first"
+                }
+                set first $number
+                set inside 1
             }
-            continue
-        }
-        if {$depth == 0} {
             continue
         }
         if {$keyword eq ".ends"} {
-            incr depth -1
-            if {$depth == 0} {
-                break
-            }
+            set inside 0
             continue
         }
-        if {$depth > 1 || [string index $keyword 0] eq "."} {
-            continue
+
+        # Stop on control lines inside the cell, because a skipped .param,
+        # .include or nested subcircuit could change what the cell holds.
+        if {$keyword eq ".subckt"} {
+            error "$where: subcircuit [lindex $tokens 1] nested inside $subckt cannot be checked"
+        }
+        if {[string index $keyword 0] eq "."} {
+            error "$where: $keyword inside subcircuit $subckt cannot be checked"
         }
         set name [string toupper [lindex $tokens 0]]
         if {[string index $name 0] ne "X"} {
@@ -267,10 +270,10 @@ proc sizes::spice_devices {path subckt} {
         }
         dict set devices $name $device
     }
-    if {!$found} {
+    if {!$first} {
         error "$path: no subcircuit $subckt"
     }
-    if {$depth > 0} {
+    if {$inside} {
         error "$path: subcircuit $subckt has no .ends"
     }
     return $devices

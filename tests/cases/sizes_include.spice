@@ -1,0 +1,6 @@
+* BGMI pixel, a .include inside the cell
+
+.subckt bgmi_pixel IN FOLD VZ VSS
+XMA1 FOLD IN VZ VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1
+.include bgmi_extra.spice
+.ends bgmi_pixel

@@ -1,0 +1,5 @@
+* BGMI pixel, XMA1 L 0.09 % above the sizes file
+
+.subckt bgmi_pixel IN FOLD VZ VSS
+XMA1 FOLD IN VZ VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.007 nf=1
+.ends bgmi_pixel

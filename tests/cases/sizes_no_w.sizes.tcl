@@ -1,0 +1,12 @@
+# BGMI pixel sizes, MA1 without its W
+
+set sizes {
+    devices {
+        MA1   {kind nfet_01v8_lvt  l 8.0  nf 1 series 1}
+    }
+    operating {
+        vcom 0.80
+        vrst 0.95
+        window_us 50
+    }
+}

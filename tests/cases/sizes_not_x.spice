@@ -1,0 +1,5 @@
+* BGMI pixel, MA1 placed as an M device
+
+.subckt bgmi_pixel IN FOLD VZ VSS
+MA1 FOLD IN VZ VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1
+.ends bgmi_pixel
