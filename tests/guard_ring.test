@@ -94,6 +94,92 @@ namespace eval ::guardring::tests {
         {bgmi_pixel at (0, 0) um: ring part from (5.135, 0.315) to (9.685, 9.685) um is not on VSS}\
         {guard ring: 1 of 1 pixels failed}}
 
+    test guard-ring-gap-1nm {a 1 nm gap between two tap shapes opens the ring} -body {
+        check [case ring_1nm.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: ring open at (5, 0.565) um} {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-corner {tap shapes that touch only at their corners leave the ring open} -body {
+        check [case ring_corner.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: ring open at (9.185, 0.815) um}\
+        {bgmi_pixel at (0, 0) um: ring open at (0.815, 9.185) um} {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-corner-gap {a gap and two corner joints are all reported} -body {
+        check [case ring_corner_gap.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: ring open at (5.135, 0.565) um}\
+        {bgmi_pixel at (0, 0) um: ring open at (9.185, 0.815) um}\
+        {bgmi_pixel at (0, 0) um: ring open at (0.815, 9.185) um} {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-nwell-strip {n-well across the ring opens it} -body {
+        check [case ring_nwell_strip.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: ring open at (5, 0.565) um} {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-nwell {a ring under n-well is not p+ tap} -body {
+        check [case ring_nwell.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: no ring, the cell holds no p+ tap} {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-no-implant {a ring without p+ implant is not p+ tap} -body {
+        check [case ring_no_implant.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: no ring, the cell holds no p+ tap} {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-no-tap {a pixel without tap has no ring} -body {
+        check [case no_tap.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: no ring, the cell holds no p+ tap} {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-no-ring {a single tap bar does not close around the gates} -body {
+        check [case no_ring.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: p+ tap does not close around the gates}\
+        {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-no-gate {a pixel without gates fails} -body {
+        check [case no_gate.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: holds no gate (diff 65/20 AND poly 66/20)}\
+        {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-no-label {a ring in a cell without a VSS label fails} -body {
+        check [case no_label.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: ring is not on VSS, the cell holds no VSS label}\
+        {guard ring: 1 of 1 pixels failed}}
+
+    # Follow the tie to VSS through the upper metals
+    test guard-ring-stack {a ring tied through every via to a label on met5 passes} -body {
+        check [case stack.gds]
+    } -result {0 {guard ring: 1 pixels, all closed}}
+
+    test guard-ring-capm {a via3 that lands on capm does not join met3 to met4} -body {
+        check [case capm.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: ring is not on VSS} {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-cap2m {a via4 that lands on cap2m does not join met4 to met5} -body {
+        check [case cap2m.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: ring is not on VSS} {guard ring: 1 of 1 pixels failed}}
+
+    # Pick the same ring and device whatever order they come in
+    test guard-ring-most-gates-right {the hole with the gates is taken over a larger empty one on its right} -body {
+        check [case most_gates_right.gds]
+    } -result {0 {guard ring: 1 pixels, all closed}}
+
+    test guard-ring-most-gates-left {the hole with the gates is taken over a larger empty one on its left} -body {
+        check [case most_gates_left.gds]
+    } -result {0 {guard ring: 1 pixels, all closed}}
+
+    test guard-ring-nested-outer-first {the outer of two rings is taken, outer ring drawn first} -body {
+        check [case nested_outer_first.gds]
+    } -result {0 {guard ring: 1 pixels, all closed}}
+
+    test guard-ring-nested-inner-first {the outer of two rings is taken, inner ring drawn first} -body {
+        check [case nested_inner_first.gds]
+    } -result {0 {guard ring: 1 pixels, all closed}}
+
+    test guard-ring-device-m3-first {the smallest instance names the gate, device placed first} -body {
+        check [case device_m3_first.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: gate of M3 at (12, 5) um lies outside the ring}\
+        {guard ring: 1 of 1 pixels failed}}
+
+    test guard-ring-device-s1-first {the smallest instance names the gate, device placed last} -body {
+        check [case device_s1_first.gds]
+    } -result {1 {bgmi_pixel at (0, 0) um: gate of M3 at (12, 5) um lies outside the ring}\
+        {guard ring: 1 of 1 pixels failed}}
+
     # Check pixels placed in a tile
     test guard-ring-tile-ab {both faulty pixels are reported, pixA placed first} -body {
         check [case two_pixels_ab.gds] --cell pix*

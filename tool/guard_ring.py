@@ -153,7 +153,17 @@ def best_hole(region, gates):
 
 
 def closing(region, size):
-    return region.sized(size).sized(-size)
+    closed = region.sized(size).sized(-size)
+
+    # Bridge pieces that touch only at a corner, since the closing leaves them apart.
+    # Keep the result coherent, so that such a joint without its bridge is open again.
+    grown = db.Region()
+    grown.merged_semantics = False
+    for polygon in closed.each():
+        grown.insert(polygon.sized(1))
+    closed += grown.merged(True, 2)
+    closed.min_coherence = True
+    return closed.merged()
 
 
 # Pick a point just inside the polygon, off its edges
@@ -308,7 +318,8 @@ def check_cell(layout, cell):
 
 # Keep the bridges without which the hole would not hold its gates
 def needed_gaps(ptap, closed, held, gates):
-    bridges = list((closed - ptap).merged().each())
+    # Merge the two halves of a corner bridge, which touch only at the corner
+    bridges = list((closed - ptap).merged(False, 0).each())
     needed = []
     for bridge in bridges:
         left_held, _ = best_hole(closed - db.Region(bridge), gates)
