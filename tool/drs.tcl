@@ -50,6 +50,7 @@ proc drs::cli::help {arguments} {
     variable commands
     options $arguments {} {}
     puts "usage: tclsh tool/drs.tcl COMMAND ?options?"
+    puts "       tclsh tool/drs.tcl COMMAND --help"
     puts "commands:"
     dict for {name facts} $commands {
         lassign $facts usage text
@@ -92,6 +93,14 @@ proc drs::cli::lookup {arguments} {
     puts [format %.6g [drs::tables::lookup $table [dict get $values column] {*}$query]]
 }
 
+# Print the usage of one command
+proc drs::cli::usage {command} {
+    variable commands
+    lassign [dict get $commands $command] usage text
+    puts [string trimright "usage: tclsh tool/drs.tcl $command $usage"]
+    puts "[string toupper $text 0 0]."
+}
+
 # Run one command, printing any error on one line with exit status 2
 proc drs::cli::main {arguments} {
     variable commands
@@ -100,10 +109,20 @@ proc drs::cli::main {arguments} {
             error "no command (try: tclsh tool/drs.tcl help)"
         }
         set command [lindex $arguments 0]
-        if {![dict exists $commands $command]} {
+        set rest [lrange $arguments 1 end]
+
+        # Answer --help before the command reads its options
+        if {$command in {--help -h}} {
+            help {}
+        } elseif {[string match -* $command]} {
+            error "unknown option $command (try: tclsh tool/drs.tcl --help)"
+        } elseif {![dict exists $commands $command]} {
             error "unknown command \"$command\" (use [join [dict keys $commands] {, }])"
+        } elseif {"--help" in $rest || "-h" in $rest} {
+            usage $command
+        } else {
+            $command $rest
         }
-        $command [lrange $arguments 1 end]
     } message]
     if {$status} {
         puts "drs: error: [regsub -all {\s*\n\s*} $message { }]"

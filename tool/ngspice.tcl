@@ -45,13 +45,47 @@ proc drs::ngspice::rundir {base name} {
     return $dir
 }
 
-# Run a deck in batch and return every name = value line as a dict; the
-# run folder stays in drs::ngspice::folder for files that the deck wrote
+# List the folders up to base that do not exist yet, deepest first
+proc drs::ngspice::missing {base} {
+    set folders {}
+    set path [file normalize $base]
+    while {![file exists $path] && $path ne [file dirname $path]} {
+        lappend folders $path
+        set path [file dirname $path]
+    }
+    return $folders
+}
+
+# Run a deck in batch and return every name = value line as a dict. The run
+# folder is deleted after a good run unless -keep 1 asks for it, in which
+# case drs::ngspice::folder names it for files that the deck wrote.
 proc drs::ngspice::run {text args} {
     variable program
     variable timeout
     variable folder
-    set options [dict merge [dict create -dir build/run -name deck -timeout $timeout] $args]
+    set folder {}
+    set options [dict create -dir build/run -name deck -timeout $timeout -keep 0]
+    if {[llength $args] % 2} {
+        error "ngspice: option [lindex $args end] needs a value"
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "ngspice: unknown option $option (use [join [dict keys $options] {, }])"
+        }
+        dict set options $option $value
+    }
+    if {![string is boolean -strict [dict get $options -keep]]} {
+        error "ngspice: -keep [dict get $options -keep] is not 0 or 1"
+    }
+
+    # Find the programs before anything is written
+    foreach command [list timeout $program] {
+        if {[auto_execok $command] eq {}} {
+            error "ngspice: '$command' is not on PATH (deck [dict get $options -name] not run)"
+        }
+    }
+
+    set created [missing [dict get $options -dir]]
     set dir [rundir [dict get $options -dir] [dict get $options -name]]
     set folder $dir
     set deck [file join $dir [dict get $options -name].cir]
@@ -66,9 +100,6 @@ proc drs::ngspice::run {text args} {
     puts $channel "set ng_nomodcheck"
     close $channel
 
-    if {[auto_execok $program] eq {}} {
-        error "ngspice: '$program' is not on PATH (deck $deck)"
-    }
     set here [pwd]
     cd $dir
     set status [catch {
@@ -76,6 +107,8 @@ proc drs::ngspice::run {text args} {
             >& [file tail $log]
     } message options_exec]
     cd $here
+
+    # Keep the folder of a failed run, since the error names its deck and log
     if {$status} {
         set code [lindex [dict get $options_exec -errorcode] 2]
         if {$code eq 124} {
@@ -86,7 +119,22 @@ proc drs::ngspice::run {text args} {
         parse $log $deck
         error "ngspice: exit status $code (deck $deck, log $log)"
     }
-    return [parse $log $deck]
+    set values [parse $log $deck]
+    if {![dict size $values]} {
+        error "ngspice: the deck printed no name = value line (deck $deck, log $log)"
+    }
+
+    # Delete the run folder, then the empty folders that this run made for it
+    if {![dict get $options -keep]} {
+        file delete -force $dir
+        set folder {}
+        foreach path $created {
+            if {[catch {file delete $path}]} {
+                break
+            }
+        }
+    }
+    return $values
 }
 
 # Read a log: every name = value line, and every sign of a failed run
@@ -100,6 +148,7 @@ proc drs::ngspice::parse {log {deck {}}} {
     set where "(deck $deck, log $log)"
     set values [dict create]
     set failed {}
+    set repeated {}
     foreach line [split $text \n] {
         set line [string trim $line]
 
@@ -125,11 +174,18 @@ proc drs::ngspice::parse {log {deck {}}} {
             if {![string is double -strict $value]} {
                 error "ngspice: $name = $value is not a number $where"
             }
-            dict set values [string tolower $name] $value
+            set name [string tolower $name]
+            if {[dict exists $values $name] && $name ni $repeated} {
+                lappend repeated $name
+            }
+            dict set values $name $value
         }
     }
     if {[llength $failed]} {
         error "ngspice: measure failed: [join $failed {, }] $where"
+    }
+    if {[llength $repeated]} {
+        error "ngspice: printed more than once: [join $repeated {, }] $where"
     }
     return $values
 }
