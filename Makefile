@@ -31,11 +31,17 @@ netlists:
 	tclsh tool/check_sizes.tcl design/bgmi.sizes.tcl cells/bgmi_pixel.spice bgmi_pixel
 	tclsh tool/check_sizes.tcl design/bgmi.sizes.tcl cells/bgmi_rowhalf.spice bgmi_rowhalf
 
-# Write the full gm/ID tables of the three corners
-tables:
-	tclsh tool/drs.tcl tables --corner all --out build/tables
+# Write the full gm/ID tables, one ngspice run per corner, two at a time
+CORNERS := tt ss ff
+TABLES := $(CORNERS:%=build/tables/nfet_01v8_lvt_%.csv)
 
-test:
+tables:
+	@$(MAKE) --no-print-directory -j2 $(TABLES)
+
+build/tables/nfet_01v8_lvt_%.csv: tool/tables.tcl tool/ngspice.tcl
+	tclsh tool/drs.tcl tables --corner $* --out build/tables
+
+test: tables
 	tclsh tests/run.tcl
 
 # Check the guard ring of every pixel that the layouts hold

@@ -39,7 +39,22 @@ namespace eval ::tables::tests {
     }
 
     proc lookup {device column args} {
-        drs::tables::lookup [table $device] $column {*}$args
+        drs::tables::lookup [table $device] $column -w 1 {*}$args
+    }
+
+    # Take a table of the full grid, which make tables writes into build/tables
+    variable full [dict create]
+    proc fullTable {device corner} {
+        variable full
+        set key ${device}_$corner
+        if {![dict exists $full $key]} {
+            set path [path build/tables/$key.csv]
+            if {![file exists $path]} {
+                error "$path is missing, run make tables first"
+            }
+            dict set full $key [drs::tables::read $path]
+        }
+        dict get $full $key
     }
 
     proc within {value reference fraction} {
@@ -109,24 +124,26 @@ namespace eval ::tables::tests {
     # Check the tables that were written
     test tables-rows {each short tt table holds its whole grid} -body {
         lmap device {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {
-            llength [dict get [table $device] rows]
+            dict get [table $device] count
         }
-    } -result {400 400 248}
+    } -result {800 800 248}
 
     test tables-one-model-load {the corner's deck holds exactly one .lib line} -body {
+        set lines [split [drs::tables::deck tt short] \n]
+        llength [lsearch -all -regexp $lines {^\s*\.lib\s}]
+    } -result 1
+
+    test tables-run-cleaned {a good run leaves the three tables and no run folder} -body {
         variable folder
         table nfet_01v8_lvt
-        set decks [glob -directory [file join $folder run] tables_tt-*/tables_tt.cir]
-        set channel [open [lindex $decks 0] r]
-        set lines [split [read $channel] \n]
-        close $channel
-        list [llength $decks] [llength [lsearch -all -regexp $lines {^\s*\.lib\s}]]
-    } -result {1 1}
+        lsort [glob -nocomplain -tails -directory $folder *]
+    } -result {nfet_01v8_lvt_tt.csv nfet_03v3_nvt_tt.csv pfet_01v8_lvt_tt.csv}
 
-    test tables-first-line {the first line names the command, the models and the temperature} -body {
+    test tables-first-line {the first line names the command, the models, the temperature and the grid} -body {
         set table [table pfet_01v8_lvt]
-        list [dict get $table device] [dict get $table corner] [dict get $table temperature]
-    } -result {pfet_01v8_lvt tt 27}
+        list [dict get $table device] [dict get $table corner] [dict get $table temperature] \
+            [dict get $table grid]
+    } -result {pfet_01v8_lvt tt 27 short}
 
     # Compare with a second simulation of the same points
     test tables-op-nfet {nfet_01v8_lvt ID and gm agree with an .op within 1 %} -body {
@@ -164,42 +181,104 @@ namespace eval ::tables::tests {
         within $gmid [expr {1.0 / ($n * $thermal)}] 0.05
     } -result 1
 
-    # Check the L range of each device
-    test tables-l-below-lvt {L 0.3 um is outside nfet_01v8_lvt} -body {
-        lookup nfet_01v8_lvt ID -l 0.3 -vds 0.6 -vsb 0 -vgs 0.6
-    } -returnCodes error -match glob -result {L 0.3 um is outside the range of nfet_01v8_lvt *0.35 um to 20 um}
+    # Check each edge of the grid, just inside and just past
+    test tables-l-below-lvt {L 0.3499 um is outside nfet_01v8_lvt} -body {
+        lookup nfet_01v8_lvt ID -l 0.3499 -vds 0.6 -vsb 0 -vgs 0.6
+    } -returnCodes error -match glob -result {L 0.3499 um is outside the range of nfet_01v8_lvt *0.35 um to 20 um}
 
-    test tables-l-above-lvt {L 21 um is outside nfet_01v8_lvt} -body {
-        lookup nfet_01v8_lvt ID -l 21 -vds 0.6 -vsb 0 -vgs 0.6
-    } -returnCodes error -match glob -result {L 21 um is outside the range of nfet_01v8_lvt *}
+    test tables-l-above-lvt {L 20.001 um is outside nfet_01v8_lvt} -body {
+        lookup nfet_01v8_lvt ID -l 20.001 -vds 0.6 -vsb 0 -vgs 0.6
+    } -returnCodes error -match glob -result {L 20.001 um is outside the range of nfet_01v8_lvt *}
 
-    test tables-l-below-nvt {L 0.45 um is outside nfet_03v3_nvt} -body {
-        lookup nfet_03v3_nvt ID -l 0.45 -vds 0.6 -vsb 0 -vgs 0.6
-    } -returnCodes error -match glob -result {L 0.45 um is outside the range of nfet_03v3_nvt *0.5 um to 0.9 um}
+    test tables-l-below-nvt {L 0.4999 um is outside nfet_03v3_nvt} -body {
+        lookup nfet_03v3_nvt ID -l 0.4999 -vds 0.6 -vsb 0 -vgs 0.6
+    } -returnCodes error -match glob -result {L 0.4999 um is outside the range of nfet_03v3_nvt *0.5 um to 0.9 um}
 
-    test tables-l-above-nvt {L 1.0 um is outside nfet_03v3_nvt} -body {
-        lookup nfet_03v3_nvt ID -l 1.0 -vds 0.6 -vsb 0 -vgs 0.6
-    } -returnCodes error -match glob -result {L 1.0 um is outside the range of nfet_03v3_nvt *}
+    test tables-l-above-nvt {L 0.9001 um is outside nfet_03v3_nvt} -body {
+        lookup nfet_03v3_nvt ID -l 0.9001 -vds 0.6 -vsb 0 -vgs 0.6
+    } -returnCodes error -match glob -result {L 0.9001 um is outside the range of nfet_03v3_nvt *}
 
     test tables-l-inside {an L just inside each end gives a current} -body {
-        lmap {device l} {nfet_01v8_lvt 0.36 nfet_01v8_lvt 19.9 nfet_03v3_nvt 0.51 nfet_03v3_nvt 0.89} {
+        lmap {device l} {nfet_01v8_lvt 0.3501 nfet_01v8_lvt 19.999 nfet_03v3_nvt 0.5001 nfet_03v3_nvt 0.8999} {
             expr {[lookup $device ID -l $l -vds 0.6 -vsb 0 -vgs 0.6] > 0}
         }
     } -result {1 1 1 1}
 
-    test tables-vds-outside {a VDS outside the grid fails} -body {
-        lookup nfet_01v8_lvt ID -l 1 -vds 0.9 -vsb 0 -vgs 0.6
-    } -returnCodes error -match glob -result {VDS 0.9 V is outside the range *0.3 V to 0.6 V}
+    test tables-w-outside {a W past either end of the widths fails} -body {
+        lmap w {0.4199 1.001} {
+            catch {drs::tables::lookup [table nfet_01v8_lvt] ID -w $w -l 1 -vds 0.6 -vsb 0 -vgs 0.6} message
+            string match "W $w um is outside the range of nfet_01v8_lvt *0.42 um to 1 um" $message
+        }
+    } -result {1 1}
+
+    test tables-vds-outside {a VDS just past either end of the grid fails} -body {
+        lmap vds {0.2999 0.6001} {
+            catch {lookup nfet_01v8_lvt ID -l 1 -vds $vds -vsb 0 -vgs 0.6} message
+            string match "VDS $vds V is outside the range *0.3 V to 0.6 V" $message
+        }
+    } -result {1 1}
+
+    test tables-vsb-outside {a VSB just past either end of the grid fails} -body {
+        lmap vsb {-0.0001 0.2001} {
+            catch {lookup nfet_01v8_lvt ID -l 1 -vds 0.6 -vsb $vsb -vgs 0.6} message
+            string match "VSB $vsb V is outside the range *0 V to 0.2 V" $message
+        }
+    } -result {1 1}
+
+    test tables-vsb-inside {a VSB just inside the grid gives a current} -body {
+        expr {[lookup nfet_01v8_lvt ID -l 1 -vds 0.6 -vsb 0.1999 -vgs 0.6] > 0}
+    } -result 1
+
+    test tables-vgs-outside {a VGS just past either end of the sweep fails} -body {
+        lmap vgs {-0.0001 1.2001} {
+            catch {lookup nfet_01v8_lvt ID -l 1 -vds 0.6 -vsb 0 -vgs $vgs} message
+            string match "VGS $vgs V is outside 0 V to 1.2 V of nfet_01v8_lvt at W 1 um, L 1 um*" $message
+        }
+    } -result {1 1}
 
     # Check the gm/ID side of the lookup
     test tables-gmid-above-peak {a gm/ID above the peak fails} -body {
         lookup nfet_01v8_lvt VGS -l 1 -vds 0.6 -vsb 0 -gmid 40
-    } -returnCodes error -match glob -result {gm/ID 40 1/V is above the peak * of nfet_01v8_lvt at L 1 um*}
+    } -returnCodes error -match glob -result {gm/ID 40 1/V is above the peak * of nfet_01v8_lvt at W 1 um, L 1 um*}
+
+    test tables-gmid-below-lowest {a gm/ID under the lowest value fails} -body {
+        lookup nfet_01v8_lvt VGS -l 1 -vds 0.6 -vsb 0 -gmid 0.5
+    } -returnCodes error -match glob -result {gm/ID 0.5 1/V is below the lowest value * of nfet_01v8_lvt at W 1 um, L 1 um*}
 
     test tables-gmid-round-trip {VGS at a gm/ID gives that gm/ID back} -body {
         set vgs [lookup nfet_01v8_lvt VGS -l 1 -vds 0.6 -vsb 0 -gmid 12]
         set gmid [lookup nfet_01v8_lvt gm/ID -l 1 -vds 0.6 -vsb 0 -vgs $vgs]
-        within $gmid 12 0.02
+        within $gmid 12 0.002
+    } -result 1
+
+    # Make up a table of one curve whose gm/ID has two maxima
+    proc madeUp {gmids} {
+        set vgs {}
+        set id {}
+        set gm {}
+        set position 0
+        foreach gmid $gmids {
+            lappend vgs [expr {0.1 * $position}]
+            lappend id 1e-6
+            lappend gm [expr {$gmid * 1e-6}]
+            incr position
+        }
+        set count [llength $gmids]
+        set curve [dict create vgs $vgs id $id gm $gm gds [lrepeat $count 1e-8] \
+            vth [lrepeat $count 0.4] vdsat [lrepeat $count 0.1]]
+        dict create path made-up device nfet_01v8_lvt corner tt temperature 27 grid made-up \
+            w 1 l 1 vds 0.6 vsb 0 vgs $vgs count $count \
+            curves [dict create [drs::tables::Key 1 1 0.6 0] $curve]
+    }
+
+    test tables-peak-later {the search walks down from the higher, later maximum} -body {
+        set vgs [drs::tables::lookup [madeUp {10 20 15 25 12 8}] VGS -w 1 -l 1 -vds 0.6 -vsb 0 -gmid 18]
+        expr {$vgs > 0.3 && $vgs < 0.4}
+    } -result 1
+
+    test tables-peak-earlier {the search walks down from the higher, earlier maximum} -body {
+        set vgs [drs::tables::lookup [madeUp {10 25 15 20 12 8}] VGS -w 1 -l 1 -vds 0.6 -vsb 0 -gmid 18]
+        expr {$vgs > 0.1 && $vgs < 0.2}
     } -result 1
 
     # Check interpolation in L, with the value rising and falling
@@ -219,6 +298,31 @@ namespace eval ::tables::tests {
         between nfet_01v8_lvt gm/gds {-vds 0.6 -vsb 0 -gmid 10}
     } -result {rising 1}
 
+    # Reject wrong arguments
+    test tables-args-both {both -gmid and -vgs fail} -body {
+        lookup nfet_01v8_lvt VGS -l 1 -vds 0.6 -vsb 0 -gmid 10 -vgs 0.5
+    } -returnCodes error -match glob -result {give either -gmid or -vgs, not both or neither*}
+
+    test tables-args-neither {neither -gmid nor -vgs fails} -body {
+        lookup nfet_01v8_lvt VGS -l 1 -vds 0.6 -vsb 0
+    } -returnCodes error -match glob -result {give either -gmid or -vgs, not both or neither*}
+
+    test tables-args-column {an unknown column fails} -body {
+        lookup nfet_01v8_lvt gmb -l 1 -vds 0.6 -vsb 0 -vgs 0.5
+    } -returnCodes error -match glob -result {unknown column "gmb" *}
+
+    test tables-args-not-number {a value that is not a number fails} -body {
+        lookup nfet_01v8_lvt ID -l 1u -vds 0.6 -vsb 0 -vgs 0.5
+    } -returnCodes error -result {L "1u" is not a number}
+
+    test tables-args-no-width {a lookup without -w fails} -body {
+        drs::tables::lookup [table nfet_01v8_lvt] ID -l 1 -vds 0.6 -vsb 0 -vgs 0.5
+    } -returnCodes error -match glob -result {missing -w, use: *}
+
+    test tables-args-odd {an option without its value fails} -body {
+        lookup nfet_01v8_lvt ID -l 1 -vds 0.6 -vsb 0 -vgs
+    } -returnCodes error -match glob -result {wrong arguments, use: *}
+
     # Reject tables that cannot be read
     test tables-file-missing {a missing table fails} -body {
         drs::tables::read [path tests/cases/tables_absent.csv]
@@ -226,11 +330,11 @@ namespace eval ::tables::tests {
 
     test tables-not-number {a field that is not a number fails} -body {
         drs::tables::read [path tests/cases/tables_bad_number.csv]
-    } -returnCodes error -match glob -result {*tables_bad_number.csv:4: ID "1.659299e-12x" is not a number}
+    } -returnCodes error -match glob -result {*tables_bad_number.csv:4: ID "*x" is not a number}
 
     test tables-short-row {a short row fails} -body {
         drs::tables::read [path tests/cases/tables_short_row.csv]
-    } -returnCodes error -match glob -result {*tables_short_row.csv:5: 11 fields, the header has 12}
+    } -returnCodes error -match glob -result {*tables_short_row.csv:5: 12 fields, the header has 13}
 
     test tables-wrong-header {a wrong header fails} -body {
         drs::tables::read [path tests/cases/tables_bad_header.csv]
@@ -239,6 +343,192 @@ namespace eval ::tables::tests {
     test tables-no-header {a table without a header fails} -body {
         drs::tables::read [path tests/cases/tables_no_header.csv]
     } -returnCodes error -match glob -result {*tables_no_header.csv:2: no header row, found data}
+
+    # Write a copy of the short nfet table with its lines changed
+    proc changed {name script} {
+        variable folder
+        set channel [open [file join $folder nfet_01v8_lvt_tt.csv] r]
+        set lines [split [string trimright [read $channel] \n] \n]
+        close $channel
+        set lines [apply [list lines $script] $lines]
+        set out [file join $folder changed $name.csv]
+        file mkdir [file dirname $out]
+        set channel [open $out w]
+        puts $channel [join $lines \n]
+        close $channel
+        return $out
+    }
+
+    proc readChanged {name script} {
+        table nfet_01v8_lvt
+        drs::tables::read [changed $name $script]
+    }
+
+    test tables-cut-short {a table cut after its line 300 fails} -body {
+        readChanged cut {lrange $lines 0 299}
+    } -returnCodes error -match glob -result {*cut.csv: the curve at W 0.42 um, L 4 um, VDS 0.6 V, VSB 0.2 V holds 23 of 25 VGS points}
+
+    test tables-row-missing {a table without the row at W 1 um, L 1 um, VGS 0.5 V, VDS 0.6 V, VSB 0 fails} -body {
+        readChanged missing {lsearch -all -inline -not -glob $lines 1,1,0.5,0.6,0,*}
+    } -returnCodes error -match glob -result {*missing.csv: the curve at W 1 um, L 1 um, VDS 0.6 V, VSB 0 V holds 24 of 25 VGS points}
+
+    test tables-row-repeated {a row given twice fails} -body {
+        readChanged repeated {linsert $lines 10 [lindex $lines 5]}
+    } -returnCodes error -match glob -result {*repeated.csv:11: repeats the point of line 6}
+
+    test tables-row-extra {a row off the VGS points fails} -body {
+        readChanged extra {
+            set fields [split [lindex $lines 5] ,]
+            lappend lines [join [lreplace $fields 2 2 0.1234] ,]
+        }
+    } -returnCodes error -match glob -result {*extra.csv:803: VGS 0.1234 V at W 0.42 um, L 0.35 um, VDS 0.3 V, VSB 0 V is off the grid}
+
+    test tables-curve-off-grid {a curve at a VDS that the grid does not hold fails} -body {
+        readChanged vds {
+            lmap line $lines {
+                set fields [split $line ,]
+                if {[lindex $fields 0] eq "2" || [llength $fields] != 13 || [lindex $fields 3] ne "0.3"} {
+                    set line
+                } else {
+                    join [lreplace $fields 3 3 0.35] ,
+                }
+            }
+        }
+    } -returnCodes error -match glob -result {*vds.csv:3: W 0.42 um, L 0.35 um, VDS 0.35 V, VSB 0 V is off the grid short}
+
+    test tables-id-not-positive {an ID of zero fails} -body {
+        readChanged zero {
+            set fields [split [lindex $lines 7] ,]
+            lreplace $lines 7 7 [join [lreplace $fields 5 5 0] ,]
+        }
+    } -returnCodes error -match glob -result {*zero.csv:8: ID 0 is not positive}
+
+    test tables-device-unknown {a table of a device that the tables do not know fails} -body {
+        readChanged nokit {lreplace $lines 0 0 [string map {"device nfet_01v8_lvt" "device nokit"} [lindex $lines 0]]}
+    } -returnCodes error -match glob -result {*nokit.csv:1: device "nokit" is not one that the tables know*}
+
+    test tables-corner-unknown {a table of a corner that the tables do not know fails} -body {
+        readChanged corner {lreplace $lines 0 0 [string map {"section tt" "section typical"} [lindex $lines 0]]}
+    } -returnCodes error -match glob -result {*corner.csv:1: unknown corner "typical"*}
+
+    test tables-temperature-wrong {a table at another temperature than its corner's fails} -body {
+        readChanged hot {lreplace $lines 0 0 [string map {"temperature 27 C" "temperature 85 C"} [lindex $lines 0]]}
+    } -returnCodes error -match glob -result {*hot.csv:1: temperature 85 C, corner tt is at 27 C}
+
+    test tables-grid-unknown {a table of a grid that the tables do not know fails} -body {
+        readChanged grid {lreplace $lines 0 0 [string map {"grid short" "grid fine"} [lindex $lines 0]]}
+    } -returnCodes error -match glob -result {*grid.csv:1: unknown grid "fine"*}
+
+    test tables-first-line-missing {a table without its first line fails} -body {
+        readChanged bare {lrange $lines 1 end}
+    } -returnCodes error -match glob -result {*bare.csv:1: no first line naming the device, corner and grid}
+
+    # Check the data that ngspice writes, on a grid of its own
+    variable dataGrid {w {nfet_01v8_lvt {1}} l {nfet_01v8_lvt {1}} vgs {nfet_01v8_lvt {0 0.1 0.05}}
+        vds {0.3} vsb {0}}
+
+    proc data {name lines} {
+        variable folder
+        set path [file join $folder data $name.dat]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+        return $path
+    }
+
+    proc readData {name lines} {
+        variable dataGrid
+        drs::tables::readData [data $name $lines] nfet_01v8_lvt 1 1 $dataGrid
+    }
+
+    proc dataRow {vgs {id 1e-9}} {
+        format "%g 0.3 0 %g 2e-8 1e-10 0.4 0.05" $vgs $id
+    }
+
+    variable dataHeader "v-sweep [join [drs::tables::vectors nfet_01v8_lvt 1 1]]"
+
+    test tables-data-good {a data file of the whole grid is read} -body {
+        variable dataHeader
+        llength [readData good [list $dataHeader [dataRow 0] [dataRow 0.05] [dataRow 0.1]]]
+    } -result 3
+
+    test tables-data-columns {a data file with other columns fails} -body {
+        readData columns [list "v-sweep v(d) v(b) id gm gds vth vdsat" [dataRow 0]]
+    } -returnCodes error -match glob -result {*columns.dat:1: columns "v-sweep v(d) *", expected *}
+
+    test tables-data-fields {a data row with a field too few fails} -body {
+        variable dataHeader
+        readData fields [list $dataHeader "0 0.3 0 1e-9 2e-8 1e-10 0.4"]
+    } -returnCodes error -match glob -result {*fields.dat:2: 7 fields, expected 8}
+
+    test tables-data-not-number {a data field that is not a number fails} -body {
+        variable dataHeader
+        readData number [list $dataHeader "0 0.3 0 1e-9 2e-8 nan? 0.4 0.05"]
+    } -returnCodes error -match glob -result {*number.dat:2: *gds\] "nan?" is not a number}
+
+    test tables-data-extra {a data file with more rows than the grid fails} -body {
+        variable dataHeader
+        readData extra [list $dataHeader [dataRow 0] [dataRow 0.05] [dataRow 0.1] [dataRow 0.1]]
+    } -returnCodes error -match glob -result {*extra.dat:5: more rows than the grid asks for (3)}
+
+    test tables-data-few {a data file with fewer rows than the grid fails} -body {
+        variable dataHeader
+        readData few [list $dataHeader [dataRow 0] [dataRow 0.05]]
+    } -returnCodes error -match glob -result {*few.dat: 2 rows, the grid asks for 3}
+
+    test tables-data-bias {a data row off the grid's bias fails} -body {
+        variable dataHeader
+        readData bias [list $dataHeader [dataRow 0] [dataRow 0.06] [dataRow 0.1]]
+    } -returnCodes error -match glob -result {*bias.dat:3: bias VGS 0.06 VDS 0.3 VSB *, the grid asks for VGS 0.05 VDS 0.3 VSB 0}
+
+    test tables-data-id {a data row with ID at zero fails} -body {
+        variable dataHeader
+        readData id [list $dataHeader [dataRow 0 0] [dataRow 0.05] [dataRow 0.1]]
+    } -returnCodes error -match glob -result {*id.dat:2: ID 0 is not positive}
+
+    test tables-data-missing {a data file that ngspice did not write fails} -body {
+        variable dataGrid
+        drs::tables::readData [path build/test-tables/data/absent.dat] nfet_01v8_lvt 1 1 $dataGrid
+    } -returnCodes error -match glob -result {*absent.dat: no such file (ngspice wrote no data)}
+
+    # Leave nothing behind after a failed run
+    test tables-no-kit {tables with the kit missing fail and leave no folder} -setup {
+        set saved [array get ::env PDK_ROOT]
+        set ::env(PDK_ROOT) /nokit
+        set out [path build/test-tables-nokit]
+        file delete -force $out
+    } -body {
+        list [catch {drs::tables::make tt $out -short 1} message] $message [file exists $out]
+    } -cleanup {
+        unset ::env(PDK_ROOT)
+        array set ::env $saved
+    } -match glob -result {1 {ngspice: no model library at /nokit/*} 0}
+
+    test tables-no-ngspice {tables without ngspice fail and leave no folder} -setup {
+        set saved $drs::ngspice::program
+        set drs::ngspice::program ngspice-not-here
+        set out [path build/test-tables-noprogram]
+        file delete -force $out
+    } -body {
+        list [catch {drs::tables::make tt $out -short 1} message] $message [file exists $out]
+    } -cleanup {
+        set drs::ngspice::program $saved
+    } -match glob -result {1 {ngspice: 'ngspice-not-here' is not on PATH*} 0}
+
+    test tables-failed-run {a run that prints nothing writes no table and keeps only its named run} -setup {
+        set saved $drs::ngspice::program
+        set drs::ngspice::program true
+        set out [path build/test-tables-silent]
+        file delete -force $out
+    } -body {
+        catch {drs::tables::make tt $out -short 1} message
+        list [string match "*printed no name = value line*" $message] \
+            [llength [glob -nocomplain -directory $out *.csv *.partial]] \
+            [llength [glob -nocomplain -directory [file join $out run] *]]
+    } -cleanup {
+        set drs::ngspice::program $saved
+    } -result {1 0 1}
 
     # Run the command line
     test tables-command-bad-corner {tables with a bad corner exits 2} -body {
@@ -254,8 +544,138 @@ namespace eval ::tables::tests {
         variable folder
         table nfet_01v8_lvt
         lassign [command lookup --table [file join $folder nfet_01v8_lvt_tt.csv] --column VGS \
-            --l 2 --vds 0.45 --vsb 0.1 --gmid 15] code lines
+            --w 1 --l 2 --vds 0.45 --vsb 0.1 --gmid 15] code lines
         list $code [within [lindex $lines end] \
             [lookup nfet_01v8_lvt VGS -l 2 -vds 0.45 -vsb 0.1 -gmid 15] 1e-5]
     } -result {0 1}
+
+    # Hold the full tables to an .op of the same device between grid points
+    variable accuracyPoints {
+        {nfet_01v8_lvt tt 1 7.191 0.1774 0.6785 0.2186}
+        {pfet_01v8_lvt ss 1 17.423 0.828 0.2037 0.1801}
+        {nfet_03v3_nvt tt 1 0.676 0.0273 0.7209 0.0354}
+        {nfet_01v8_lvt tt 1 16.295 0.5762 0.1702 0.1575}
+    }
+
+    # Draw six more points over the whole table range with a fixed seed
+    proc drawPoints {seed count} {
+        expr {srand($seed)}
+        set grid [drs::tables::grid full]
+        set points {}
+        for {set index 0} {$index < $count} {incr index} {
+            set device [lindex [drs::tables::devices] [expr {int(rand() * 3)}]]
+            set corner [lindex [drs::tables::corners] [expr {int(rand() * 3)}]]
+            set widths [dict get $grid w $device]
+            set w [lindex $widths [expr {int(rand() * [llength $widths])}]]
+            set lengths [dict get $grid l $device]
+            set low [expr {log([lindex $lengths 0])}]
+            set l [format %.4g [expr {exp($low + rand() * (log([lindex $lengths end]) - $low))}]]
+            set vgs [format %.4f [expr {$device eq "nfet_03v3_nvt" ? -0.2 + rand() * 1.2 : 0.05 + rand() * 0.95}]]
+            set vds [format %.4f [expr {0.05 + rand() * 1.15}]]
+            set vsb [format %.4f [expr {rand() * 0.4}]]
+            lappend points [list $device $corner $w $l $vgs $vds $vsb]
+        }
+        return $points
+    }
+    lappend accuracyPoints {*}[drawPoints 2026 6]
+
+    # Run one .op deck per corner with every point of that corner
+    variable accuracy {}
+    proc accuracyReference {} {
+        variable accuracy
+        variable accuracyPoints
+        if {$accuracy ne ""} {
+            return $accuracy
+        }
+        set library [drs::ngspice::library]
+        foreach corner [drs::tables::corners] {
+            set netlist [list ".lib $library $corner" ".temp [drs::tables::temperature $corner]"]
+            set control {op}
+            set number 0
+            foreach point $accuracyPoints {
+                incr number
+                lassign $point device pointCorner w l vgs vds vsb
+                if {$pointCorner ne $corner} {
+                    continue
+                }
+                set sign [expr {[string index $device 0] eq "p" ? -1 : 1}]
+                lappend netlist "vg$number g$number 0 [expr {$sign * $vgs}]" \
+                    "vd$number d$number 0 [expr {$sign * $vds}]" \
+                    "vb$number b$number 0 [expr {-$sign * $vsb}]" \
+                    "x$number d$number g$number 0 b$number sky130_fd_pr__$device w=$w l=$l"
+                foreach name {id gm gds} {
+                    lappend control "let ${name}_$number = abs(@m.x$number.msky130_fd_pr__$device\[$name\])" \
+                        "print ${name}_$number"
+                }
+            }
+            if {[llength $control] == 1} {
+                continue
+            }
+            puts "tables.test: running the .op deck of the accuracy points at $corner"
+            set accuracy [dict merge $accuracy [drs::ngspice::run \
+                [drs::ngspice::deck "accuracy points at $corner" [join $netlist \n] [join $control \n]] \
+                -dir [path build/test-tables/accuracy] -name accuracy_$corner]]
+        }
+        return $accuracy
+    }
+
+    set number 0
+    foreach point $accuracyPoints {
+        incr number
+        lassign $point device corner w l vgs vds vsb
+        test tables-accuracy-$number "$device $corner W $w L $l VGS $vgs VDS $vds VSB $vsb:\
+                ID, gm and gm/ID within 2 %, gds within 5 % of an .op" -body [format {
+            lassign {%s} device corner w l vgs vds vsb
+            set number %d
+            set reference [accuracyReference]
+            set table [fullTable $device $corner]
+            set query [list -w $w -l $l -vds $vds -vsb $vsb -vgs $vgs]
+            set errors {}
+            foreach {column name limit} {ID id 0.02 gm gm 0.02 gds gds 0.05} {
+                set simulated [dict get $reference ${name}_$number]
+                set value [drs::tables::lookup $table $column {*}$query]
+                dict set errors $column [expr {$value / $simulated - 1.0}]
+            }
+            set simulated [expr {[dict get $reference gm_$number] / [dict get $reference id_$number]}]
+            dict set errors gm/ID [expr {[drs::tables::lookup $table gm/ID {*}$query] / $simulated - 1.0}]
+            puts "tables.test: point $number, $device $corner: [join [lmap {column error} $errors {
+                format {%%s %%+.2f %%%%} $column [expr {100 * $error}]}] {, }]"
+            lmap {column error} $errors {
+                expr {abs($error) <= ($column eq "gds" ? 0.05 : 0.02)}
+            }
+        } $point $number] -result {1 1 1 1}
+    }
+
+    # Hold a narrow device to its own table, not to W = 1 um scaled
+    test tables-width {at W 0.42 um the table agrees with an .op, where the W = 1 um table scaled is off} -body {
+        set library [drs::ngspice::library]
+        set netlist [join [list ".lib $library tt" ".temp 27" \
+            "vgn gn 0 0.5" "vdn dn 0 0.6" "xn dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8" \
+            "vgp gp 0 -0.5" "vdp dp 0 -0.6" "xp dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8"] \n]
+        set control "op\nlet narrown = -i(vdn)\nlet narrowp = i(vdp)\nprint narrown narrowp"
+        set values [drs::ngspice::run [drs::ngspice::deck "narrow devices" $netlist $control] \
+            -dir [path build/test-tables/width] -name width]
+        set result {}
+        foreach device {nfet_01v8_lvt pfet_01v8_lvt} channel {n p} {
+            set table [fullTable $device tt]
+            set query {-l 8 -vds 0.6 -vsb 0 -vgs 0.5}
+            set narrow [drs::tables::lookup $table ID -w 0.42 {*}$query]
+            set scaled [expr {0.42 * [drs::tables::lookup $table ID -w 1 {*}$query]}]
+            set simulated [dict get $values narrow$channel]
+            puts [format "tables.test: %s W 0.42 um ID %.4g A, .op %.4g A, W 1 um scaled %.4g A" \
+                $device $narrow $simulated $scaled]
+            lappend result [within $narrow $simulated 0.02] [expr {![within $scaled $simulated 0.05]}]
+        }
+        return $result
+    } -result {1 1 1 1}
+
+    # Take the lower bin's point between the two sides of the nvt step
+    test tables-nvt-step {an nfet_03v3_nvt L just under 0.6 um takes the lower bin} -body {
+        set table [fullTable nfet_03v3_nvt tt]
+        set query {-w 1 -vds 0.6 -vsb 0 -vgs 0.3}
+        set below [drs::tables::lookup $table ID -l 0.599 {*}$query]
+        set edge [drs::tables::lookup $table ID -l 0.6 {*}$query]
+        set between [drs::tables::lookup $table ID -l 0.5995 {*}$query]
+        list [expr {$between == $below}] [expr {abs($edge / $below - 1) > 0.1}]
+    } -result {1 1}
 }

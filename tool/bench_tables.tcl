@@ -35,8 +35,11 @@ set points {}
 foreach path $paths {
     set table [drs::tables::read $path]
     set device [dict get $table device]
-    foreach row [dict get $table rows] {
-        lappend points [list $device {*}$row]
+    dict for {key curve} [dict get $table curves] {
+        lassign $key w l vds vsb
+        foreach vgs [dict get $curve vgs] id [dict get $curve id] {
+            lappend points [list $device $w $l $vgs $vds $vsb $id]
+        }
     }
 }
 
@@ -56,19 +59,19 @@ set temperature [drs::tables::temperature $corner]
 set worst 0.0
 set start [clock milliseconds]
 foreach index $sample {
-    lassign [lindex $points $index] device l vgs vds vsb id
+    lassign [lindex $points $index] device w l vgs vds vsb id
     set sign [expr {[string index $device 0] eq "p" ? -1 : 1}]
     set netlist [join [list ".lib $library $corner" ".temp $temperature" \
         "vg g 0 [expr {$sign * $vgs}]" "vd d 0 [expr {$sign * $vds}]" \
         "vb b 0 [expr {-$sign * $vsb}]" \
-        "x1 d g 0 b sky130_fd_pr__$device w=1 l=$l"] \n]
+        "x1 d g 0 b sky130_fd_pr__$device w=$w l=$l"] \n]
     set control "op\nlet point_id = @m.x1.msky130_fd_pr__$device\[id\]\nprint point_id"
     set values [drs::ngspice::run [drs::ngspice::deck "bench point $index" $netlist $control] \
         -dir [file join $folder points] -name point]
     set deviation [expr {abs([dict get $values point_id] / $id - 1.0)}]
     set worst [expr {max($worst, $deviation)}]
-    puts [format "bench: point %d: %s L %g um VGS %g V VDS %g V VSB %g V, ID %.4g A (table %.4g A)" \
-        $index $device $l $vgs $vds $vsb [dict get $values point_id] $id]
+    puts [format "bench: point %d: %s W %g um L %g um VGS %g V VDS %g V VSB %g V, ID %.4g A (table %.4g A)" \
+        $index $device $w $l $vgs $vds $vsb [dict get $values point_id] $id]
 }
 set pointTime [seconds $start]
 

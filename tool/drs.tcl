@@ -10,7 +10,7 @@ namespace eval drs::cli {
         help {{} "list the commands"}
         tables {{--corner tt|ss|ff|all --out DIR ?--short?}
             "write the gm/ID tables of one corner or of all three"}
-        lookup {{--table FILE --column NAME --l L --vds V --vsb V (--gmid G | --vgs V)}
+        lookup {{--table FILE --column NAME --w W --l L --vds V --vsb V (--gmid G | --vgs V)}
             "print one column of a table at a gm/ID or a VGS"}
     }
 }
@@ -81,9 +81,10 @@ proc drs::cli::tables {arguments} {
 }
 
 proc drs::cli::lookup {arguments} {
-    set values [options $arguments {table.arg column.arg l.arg vds.arg vsb.arg gmid.arg vgs.arg} \
-        {table column l vds vsb}]
-    set query [list -l [dict get $values l] -vds [dict get $values vds] -vsb [dict get $values vsb]]
+    set values [options $arguments {table.arg column.arg w.arg l.arg vds.arg vsb.arg gmid.arg vgs.arg} \
+        {table column w l vds vsb}]
+    set query [list -w [dict get $values w] -l [dict get $values l] -vds [dict get $values vds] \
+        -vsb [dict get $values vsb]]
     foreach name {gmid vgs} {
         if {[dict exists $values $name]} {
             lappend query -$name [dict get $values $name]
