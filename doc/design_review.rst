@@ -49,7 +49,7 @@ First review
      - AOUT moves by about 0.6 V over the kit's spread and falls under the sink's window at ss and -40 C.
      - serious
      - MI in its own n-well on IN, AOUT budgeted against the output window, and a margin report from the tool.
-     - Rows ``rin`` and ``bias_err`` at every corner (pending ``bgmi:spec:rin``, ``bgmi:spec:bias_err``) and the sizing tool's margin report (pending ``plan:tool:margins``).
+     - Rows ``rin`` and ``bias_err`` at every corner on the tile's dc bench, which the issue of the tile rows brings (pending ``bgmi:spec:rin``, ``bgmi:spec:bias_err``), and the sizing tool's report of AOUT and every saturation margin, which the sizing issue brings (pending ``plan:tool:margins``).
    * - R8
      - Cutting MA1's length would not fail ``spec:rin``.
      - serious
@@ -69,17 +69,17 @@ First review
      - Rin and the stretch row are below ngspice's default tolerances.
      - minor
      - reltol 1e-6 and vntol 1e-9 in the dc and ramp benches.
-     - The Rin cross-check in the review after the first extraction, below.
+     - The Rin cross-check below (``benches/rin_check.cir``, run by hand through ``signoff/crossings.toml`` and not in CI). The tile's dc bench keeps the same tolerances when the issue of the tile rows brings it.
    * - R12
      - .noise takes only a node voltage as its output.
      - minor
      - The noise bench senses the current of the source that holds INT with a current-controlled voltage source.
-     - The noise bench (pending ``bgmi:spec:dr``).
+     - The slice's noise bench, which no issue brings yet (pending ``bgmi:spec:dr``, ``bgmi:spec:dr_mc``). The sizing issue brings a noise deck of the slice schematic in the tool's check, which is not a sign-off bench.
    * - R13
      - The slice's supply row carried the column sink.
      - minor
      - The bench's column sink is on only while a pixel is selected.
-     - Row ``ipix_mc``, at most 0.166 uA over 40 samples after extraction.
+     - Row ``ipix_mc`` on the slice ramp, whose column sink is switched with EN, at most 0.166 uA over 40 samples after extraction. The tile's ramp bench keeps the switched sink when the issue of the tile rows brings it (pending ``bgmi:spec:ipix``).
    * - R14
      - The tile is about 1,400 transistors, and one extracted transient takes 85 s to 140 s.
      - minor
@@ -102,9 +102,9 @@ Second review
 
 These cases were found by reading the plan and the specification. Each was run on the shortest bench that shows it, in ``benches/dev/`` with the bench-only row-half stand-in, at tt and on the commit of 2026-12-20 that added the benches.
 
-**Case 1, snapshot readout.** When all rows are reset together and read in turn, the last row is read about 14 us after the first. One selected pixel at 10 nA falls from 0.95 V to 0.421 V at 50 us and to 0.274 V at 64 us, 28 % more signal. At the low MIM corner (``ll``) INT falls through 0.25 V at 58.5 us and ends at 0.186 V at 64 us, under the mirror's floor (``snapshot.cir``, ``snapshot_mimlow.cir``). The case holds. The block is specified for a rolling frame: each row is read exactly 50 us after its own RSTB rises and is reset after it is read. The tile benches and the datasheet must use this timing and check COL at each row's read instant. The tile is not built yet, so the rule stands as ``plan:case:rolling_frame`` in the pending list.
+**Case 1, snapshot readout.** When all rows are reset together and read in turn, the last row is read about 14 us after the first. One selected pixel at 10 nA falls from 0.95 V to 0.421 V at 50 us and to 0.274 V at 64 us, 28 % more signal. At the low MIM corner (``ll``) INT falls through 0.25 V at 58.5 us and ends at 0.186 V at 64 us, under the mirror's floor (``snapshot.cir``, ``snapshot_mimlow.cir``). The case holds. The block is specified for a rolling frame: each row is read exactly 50 us after its own RSTB rises and is reset after it is read. The tile benches and the datasheet must use this timing and check COL at each row's read instant. The tile is drawn, but its benches are not written yet, so the rule stands as ``plan:case:rolling_frame`` in the pending list until the issue of the tile rows brings them.
 
-**Case 2, column crosstalk through an unselected follower.** MSF's gate couples COL to INT by 2.1 fF to 2.8 fF while the pixel is unselected. A 1 nA pixel whose reset ends while a bright neighbour holds COL near 0.3 V reads 1.27 mV higher, 2 us after its own select edge, than the same pixel after a dark neighbour (``xtalk_bright.cir`` against ``xtalk_dark.cir``). That is more than twice the 0.5 mV limit of ``col_xtalk``. The case holds. The own row ``col_xtalk_seq`` holds the tile's column bench to 0.5 mV for a 1 nA pixel read after a 10 nA and after a dark neighbour. The fix belongs to the readout sequence: RSTB is released only while that row is selected and COL has settled, so that the level COL moves from is the pixel's own. The tile is not built yet (pending ``bgmi:spec:col_xtalk_seq``).
+**Case 2, column crosstalk through an unselected follower.** MSF's gate couples COL to INT by 2.1 fF to 2.8 fF while the pixel is unselected. A 1 nA pixel whose reset ends while a bright neighbour holds COL near 0.3 V reads 1.27 mV higher, 2 us after its own select edge, than the same pixel after a dark neighbour (``xtalk_bright.cir`` against ``xtalk_dark.cir``). That is more than twice the 0.5 mV limit of ``col_xtalk``. The case holds. The own row ``col_xtalk_seq`` holds the tile's column bench to 0.5 mV for a 1 nA pixel read after a 10 nA and after a dark neighbour. The fix belongs to the readout sequence: RSTB is released only while that row is selected and COL has settled, so that the level COL moves from is the pixel's own. The tile's column bench is not written yet, and the issue of the tile rows brings it (pending ``bgmi:spec:col_xtalk_seq``).
 
 **Case 3, MIM corners on a bench that CINT cannot affect.** At the low MIM corner the swing over 50 us is about 0.6 V and COL ends at 0.307 V with the pixel selected, 0.16 V above the sink's 0.15 V (``snapshot_mimlow.cir``). That still meets the rows, but the dc bench that the plan's crossings run cannot show it. The MIM high and low crossings must run the slice ramp with the pixel selected and check ``swing``, ``inl`` and ``col_inl`` against their limits; the temperature crossings keep the dc bench. The slice ramp now runs at the MIM high and low corners with the pixel selected through its third window, and ``doc/datasheet.md`` gives the figures.
 
@@ -161,7 +161,7 @@ The drawn tile of commit 63bacd0 was run after extraction on benches outside the
      - An exact comparison of the sizes file is fragile.
      - minor
      - Comes with the sizing flow, which writes the sizes file.
-     - Not built yet (the sizing issue).
+     - Not built yet. The sizing issue brings the ``size`` command and the CI check against the committed sizes file (pending ``plan:tool:size``).
 
 The offset budget below takes the kit's threshold spread (5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt) and weighs each device by its transconductance over MA1's at the tt operating point of the schematic. MA1 carries 0.60 nA at 29.5 /V, the p-stacks 1.13 nA at 14.6 /V and the n-stacks 0.53 nA at 25 /V. MDBP's weight is MA2's less MFX's, because VBP moves both. MDBN and MFN drop out, because VBN scales MA5 and, through MFP, MA2 and MFX alike.
 

@@ -1,6 +1,8 @@
 # davreadoutsizer
 
-davreadoutsizer sizes the readout pixels of infrared focal-plane arrays on SKY130 at a 1.2 V supply. Its first block is an improved buffered gate-modulation input (BGMI) pixel, signed off as an 8x8 tile. The pixel holds a split folded-cascode amplifier that keeps the detector input at VCOM, a PMOS injection transistor in its own n-well, a high-swing cascode mirror of long series stacks, a 1 pF MIM integrator under the bump pad, and a native source follower onto the column.
+davreadoutsizer sizes the readout pixels of infrared focal-plane arrays on SKY130 at a 1.2 V supply. Its first block is an improved buffered gate-modulation input (BGMI) pixel, drawn as an 8x8 tile. The pixel holds a split folded-cascode amplifier that keeps the detector input at VCOM, a PMOS injection transistor in its own n-well, a high-swing cascode mirror of long series stacks, a 1 pF MIM integrator under the bump pad, and a native source follower onto the column.
+
+The tile is not signed off yet. Sign-off's verdict is SIGNOFF OPEN: every check that ran and failed, and every row, cell and fault of the specification that is not built yet, stands in signoff/pending with its reason. Only SIGNOFF PASS, with an empty pending list, is signed off, and nothing may be released before that.
 
 ## Getting started
 
@@ -12,7 +14,9 @@ which draws every layout from its script, holds the netlists to the sizes file a
 
     make check
 
-which runs the unit tests, builds everything from source, checks the guard ring of every pixel, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`. On two cores (`taskset -c 0,1`) `.ci/run` took 242 s on commit 516a19e of 2026-12-20, most of it in sign-off's slice benches (3 corners and 40 mismatch samples each for slice_dc and slice_ramp) and in its LVS and extraction of the tile.
+which writes the gm/ID tables, runs the unit tests, builds everything from source, checks the guard ring of every pixel, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`. CI_TIME_TEXT
+
+Sign-off writes its results to build/signoff/bgmi/report.json (the verdict, every figure and every check with its items), and `signoff run` prints the specification table with each row's figure, limit and state. Each run empties that folder first. `signoff run` compares signoff/bgmi.limits.toml with the locked copy of the specification only where that copy lies beside the project, in ../shared/lock. In a clone without it, `signoff lock` prints LOCK N/A and nothing is compared.
 
 ## What you need
 
@@ -26,6 +30,10 @@ which runs the unit tests, builds everything from source, checks the guard ring 
 | sky130A under `$PDK_ROOT` (default /opt/pdk) | devices, models and rules |
 
 The last line of `signoff run signoff/bgmi.toml` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, each with its reason, and nothing may be released while that list holds a row.
+
+## Changing a size
+
+The sizing tool does not write the sizes yet, so a size is changed by hand in two places: the device's entry in design/bgmi.sizes.tcl, and its instance in the schematic (cells/bgmi_pixel.spice or cells/bgmi_rowhalf.spice). `make netlists` holds each schematic to its group of the sizes file and fails on any W, L, nf, m, series count or device that differs, and the layout scripts draw from the sizes file. Run `make check` afterwards, because the layout, LVS and every row move with the size.
 
 ## Repository
 
@@ -45,14 +53,26 @@ Build output goes to build/, which is never committed.
 
 ## The sizing tool
 
-The tool is run as `tclsh tool/drs.tcl COMMAND`, and `tclsh tool/drs.tcl help` lists its commands. It drives ngspice in batch, one thread a run, each run in a folder of its own under the output folder, and it reads back every `name = value` line. A deck that ngspice rejects, a failed measure, a missing ngspice, a time-out or a value that is not a number stops the tool with the deck and log named.
+The tool is run as `tclsh tool/drs.tcl COMMAND`. `tclsh tool/drs.tcl help` (or `--help`) lists its commands, and `tclsh tool/drs.tcl COMMAND --help` prints the usage of one. It drives ngspice in batch, one thread a run, each run in a folder of its own under the output folder, and it reads back every `name = value` line. A deck that ngspice rejects, prints nothing or prints one name twice, a failed measure, a time-out or a value that is not a number stops the tool with the deck and log named, and that run's folder is kept for you to read. The folder of a good run is deleted. A missing ngspice or a missing kit stops the tool before it writes anything.
 
 | command | does |
 | --- | --- |
-| `tables --corner tt\|ss\|ff\|all --out DIR ?--short?` | writes the gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt (L from 0.35 um to 20 um) and nfet_03v3_nvt (L from 0.5 um to 0.9 um), one CSV per device and corner, each corner from one ngspice process and one load of sky130.lib.spice |
-| `lookup --table FILE --column NAME --l L --vds V --vsb V (--gmid G \| --vgs V)` | prints any column of a table at a gm/ID or a VGS, interpolating between grid points, and fails outside the table |
+| `tables --corner tt\|ss\|ff\|all --out DIR ?--short?` | writes the gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, one CSV per device and corner, each corner from one ngspice process and one load of sky130.lib.spice |
+| `lookup --table FILE --column NAME --w W --l L --vds V --vsb V (--gmid G \| --vgs V)` | prints any column of a table at a gm/ID or a VGS, interpolating between grid points, and fails outside the table |
 
-`make tables` writes the full tables of the three corners to build/tables. `--short` is the coarse grid that the tests use. The columns are L, VGS, VDS, VSB, ID, gm, gds, gm/ID, ID/W, gm/gds, VTH and VDSAT at the corner's temperature (tt 27 C, ss 85 C, ff -40 C), for W = 1 um, with the pfet's values given as magnitudes referred to its source.
+`make tables` writes the full tables of the three corners to build/tables, two corners at a time, and `make test` writes them first. `--short` is the coarse grid that the quick tests use. The columns are W, L, VGS, VDS, VSB, ID, gm, gds, gm/ID, ID/W, gm/gds, VTH and VDSAT at the corner's temperature (tt 27 C, ss 85 C, ff -40 C), with the pfet's values given as magnitudes referred to its source. W is the width of one finger, because the kit's models bin on it.
+
+| grid | nfet_01v8_lvt, pfet_01v8_lvt | nfet_03v3_nvt |
+| --- | --- | --- |
+| W (um) | 0.42, 1, 1.5, 2 (nfet); 0.42, 0.6, 1, 2 (pfet) | 0.42, 1 |
+| L (um) | 0.35 to 20, 21 points, with every model bin edge | 0.5 to 0.9, 9 points, with 0.599 and 0.6 |
+| VGS (V) | 0 to 1.2 in 25 mV | -0.3 to 1.2 in 25 mV |
+| VDS (V) | 0.05 to 1.2, 12 points, 50 mV apart up to 0.3 V | the same |
+| VSB (V) | 0, 0.2, 0.4 | the same |
+
+A lookup interpolates the logs of ID, gm and gds, so that weak inversion and the knee above VDSAT follow the device. Along VGS it takes a cubic through four neighbours. In L (on a log scale), VDS (on a log scale) and VSB it takes a cubic Hermite curve whose slopes come from the points on either side, except at an edge of the kit's model bins, where the slope is taken from the bin's own side. W is weighed linearly on a log scale between the widths of the grid, which crosses model bins, so W is exact only at the grid's widths. The nfet_03v3_nvt current steps by up to a factor of ten at L = 0.6 um, where two of its bins meet, and an L between 0.599 um and 0.6 um takes the lower bin's curve.
+
+The reader holds a table to the grid named in its first line: it fails on an unknown device, corner, temperature or grid, on a missing or repeated row, on a curve off the grid or one that lacks a VGS point, and on an ID, gm or gds that is not above zero. doc/sizing_tool.md gives the tables' size and time and their agreement with an .op between grid points.
 
 ## The cells
 
