@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all layout netlists tables test guard-ring signoff check clean
+.PHONY: all layout netlists tables sizes-check test guard-ring signoff check clean
 
 all: layout netlists
 
@@ -44,6 +44,10 @@ build/tables/nfet_01v8_lvt_%.csv: tool/tables.tcl tool/ngspice.tcl
 test: tables
 	tclsh tests/run.tcl
 
+# Hold the committed sizes file to what the sizing tool writes from the targets
+sizes-check: tables
+	tclsh tool/drs.tcl size --compare design/bgmi.sizes.tcl
+
 # Check the guard ring of every pixel that the layouts hold
 guard-ring: layout
 	$(PYTHON_EXE) tool/guard_ring.py build/layout/bgmi_pixel.gds
@@ -54,7 +58,7 @@ signoff: layout netlists
 	signoff run signoff/bgmi.toml
 
 # Run the tests, the whole sign-off and print what is still open
-check: test layout netlists guard-ring
+check: test sizes-check layout netlists guard-ring
 	@status=0; signoff run signoff/bgmi.toml || status=$$?; \
 	echo; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

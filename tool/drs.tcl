@@ -10,6 +10,8 @@ namespace eval drs::cli {
         help {{} "list the commands"}
         tables {{--corner tt|ss|ff|all --out DIR ?--short?}
             "write the gm/ID tables of one corner or of all three"}
+        size {{?--targets FILE? ?--tables DIR? (--out FILE | --compare FILE)}
+            "size the devices from the targets and the tables, and write or compare the sizes file"}
         lookup {{--table FILE --column NAME --w W --l L --vds V --vsb V (--gmid G | --vgs V)}
             "print one column of a table at a gm/ID or a VGS"}
     }
@@ -100,6 +102,59 @@ proc drs::cli::usage {command} {
     lassign [dict get $commands $command] usage text
     puts [string trimright "usage: tclsh tool/drs.tcl $command $usage"]
     puts "[string toupper $text 0 0]."
+}
+
+proc drs::cli::size {arguments} {
+    set values [options $arguments {targets.arg tables.arg out.arg compare.arg} {}]
+    set values [dict merge {targets design/bgmi.targets.tcl tables build/tables} $values]
+    if {[dict exists $values out] == [dict exists $values compare]} {
+        error "give either --out FILE or --compare FILE"
+    }
+    set targets [drs::size::load [dict get $values targets]]
+
+    # Read the tables of the corner that the rules use
+    set corner [dict get $targets pelgrom corner]
+    set tables [dict create]
+    foreach kind [drs::tables::devices] {
+        dict set tables $kind [drs::tables::read [file join [dict get $values tables] ${kind}_$corner.csv]]
+        if {[dict get $tables $kind grid] ne "full"} {
+            error "[dict get $values tables]: the $kind table is of the grid\
+                [dict get $tables $kind grid], size takes the full grid"
+        }
+    }
+
+    # Measure the threshold spread, then size
+    set avt [drs::size::pelgrom $corner [dict get $targets pelgrom seed] \
+        [dict get $targets pelgrom count] build/sizing]
+    foreach kind [dict keys $avt] {
+        puts [format "size: %s A_VT %.3f mV um (sigma %s, %s ${corner}_mm, seed %s, %s samples a size)" \
+            $kind [dict get $avt $kind avt_mv_um] \
+            [join [lmap {key value} [dict remove [dict get $avt $kind] avt_mv_um] {
+                format "%.3f mV at %s um" $value [string range $key 9 end]}] {, }] \
+            [expr {1}] [dict get $targets pelgrom seed] [dict get $targets pelgrom count]]
+    }
+    lassign [drs::size::size $targets $tables $avt] sizes notes
+    foreach note $notes {
+        puts "size: $note"
+    }
+
+    # Write the sizes, or hold the committed file to them
+    if {[dict exists $values out]} {
+        drs::size::write $sizes [dict get $values out] \
+            "tclsh tool/drs.tcl size --out [dict get $values out]\n# from\
+            [dict get $values targets] and the full $corner tables."
+        puts "size: wrote [dict get $values out]"
+        return
+    }
+    set committed [sizes::load [dict get $values compare]]
+    set differences [drs::size::compare $sizes $committed]
+    foreach line $differences {
+        puts "size: $line"
+    }
+    if {[llength $differences]} {
+        error "[dict get $values compare] differs from the sizes in [llength $differences] places"
+    }
+    puts "size: [dict get $values compare] equals the sizes on the 0.005 um grid"
 }
 
 # Run one command, printing any error on one line with exit status 2
