@@ -12,6 +12,8 @@ namespace eval drs::cli {
             "write the gm/ID tables of one corner or of all three"}
         size {{?--targets FILE? ?--tables DIR? (--out FILE | --compare FILE)}
             "size the devices from the targets and the tables, and write or compare the sizes file"}
+        check {{--corner tt|ss|ff|all ?--targets FILE? ?--sizes FILE? ?--tables DIR? ?--out DIR?}
+            "run the tool's own decks on the slice schematic and print predicted against simulated figures"}
         lookup {{--table FILE --column NAME --w W --l L --vds V --vsb V (--gmid G | --vgs V)}
             "print one column of a table at a gm/ID or a VGS"}
     }
@@ -155,6 +157,35 @@ proc drs::cli::size {arguments} {
         error "[dict get $values compare] differs from the sizes in [llength $differences] places"
     }
     puts "size: [dict get $values compare] equals the sizes on the 0.005 um grid"
+}
+
+proc drs::cli::check {arguments} {
+    set values [options $arguments {corner.arg targets.arg sizes.arg tables.arg out.arg} {corner}]
+    set values [dict merge {targets design/bgmi.targets.tcl sizes design/bgmi.sizes.tcl \
+        tables build/tables out build/check} $values]
+    set corner [dict get $values corner]
+    if {$corner ne "all" && $corner ni [drs::tables::corners]} {
+        error "unknown corner \"$corner\" (use [join [drs::tables::corners] {, }] or all)"
+    }
+    set corners [expr {$corner eq "all" ? [drs::tables::corners] : [list $corner]}]
+    set targets [drs::size::load [dict get $values targets]]
+    set sizes [sizes::load [dict get $values sizes]]
+
+    foreach corner $corners {
+        set tables [dict create]
+        foreach kind [drs::tables::devices] {
+            dict set tables $kind [drs::tables::read \
+                [file join [dict get $values tables] ${kind}_$corner.csv]]
+        }
+        set predicted [drs::predict::figures $targets $sizes $tables $corner]
+        set start [clock milliseconds]
+        set simulated [drs::check::simulate $corner [file join [dict get $values out] $corner]]
+        puts [format "check: %s, %s C, decks run in %.1f s" $corner \
+            [drs::tables::temperature $corner] [expr {([clock milliseconds] - $start) / 1000.0}]]
+        foreach line [drs::predict::table $predicted $simulated] {
+            puts "check: $corner: $line"
+        }
+    }
 }
 
 # Run one command, printing any error on one line with exit status 2
