@@ -67,10 +67,11 @@ proc drs::predict::figures {targets sizes tables corner} {
     }
     set aout [expr {$vcom - [dict get $mi(10n) VGS]}]
 
-    # VZ sits a VGS of MA1 below VCOM, with MA1's body on VSS
+    # VZ sits a VGS of MA1 below VCOM, with MA1's body on VSS. The tables
+    # end at VSB = 0.4 V, so MA1 is taken there when VZ lies higher.
     set vz 0.4
     for {set round 0} {$round < 8} {incr round} {
-        set ma1 [Device $tables $sizes MA1 $ima1 0.4 $vz]
+        set ma1 [Device $tables $sizes MA1 $ima1 0.4 [expr {min($vz, 0.4)}]]
         set vz [expr {$vcom - [dict get $ma1 VGS]}]
     }
 
