@@ -170,6 +170,8 @@ proc drs::cli::check {arguments} {
     set corners [expr {$corner eq "all" ? [drs::tables::corners] : [list $corner]}]
     set targets [drs::size::load [dict get $values targets]]
     set sizes [sizes::load [dict get $values sizes]]
+    set avt [drs::size::pelgrom [dict get $targets pelgrom corner] [dict get $targets pelgrom seed] \
+        [dict get $targets pelgrom count] [file join [dict get $values out] pelgrom]]
 
     foreach corner $corners {
         set tables [dict create]
@@ -177,7 +179,7 @@ proc drs::cli::check {arguments} {
             dict set tables $kind [drs::tables::read \
                 [file join [dict get $values tables] ${kind}_$corner.csv]]
         }
-        set predicted [drs::predict::figures $targets $sizes $tables $corner]
+        set predicted [drs::predict::figures $targets $sizes $tables $corner $avt]
         set start [clock milliseconds]
         set simulated [drs::check::simulate $corner [file join [dict get $values out] $corner]]
         puts [format "check: %s, %s C, decks run in %.1f s" $corner \

@@ -47,7 +47,7 @@ proc drs::predict::Device {tables sizes name current vds vsb} {
 }
 
 # Give every predicted figure of one corner
-proc drs::predict::figures {targets sizes tables corner} {
+proc drs::predict::figures {targets sizes tables corner {avt {}}} {
     set operating [dict get $targets operating]
     set bias [dict get $targets bias]
     set vcom [dict get $operating vcom]
@@ -116,7 +116,15 @@ proc drs::predict::figures {targets sizes tables corner} {
     set reset [drs::equations::resetNoise $cint $temperature]
     set floor [expr {sqrt($noise ** 2 + $reset ** 2)}]
 
-    dict create mirror_gain [drs::equations::mirrorGain 1 1 0 1.3 $temperature] \
+    # Pixel FPN of the mirror from the measured threshold spread
+    set fpn {}
+    if {[dict exists $avt nfet_01v8_lvt avt_mv_um]} {
+        lassign [Size $sizes MN1] w l series
+        set fpn [expr {100 * [drs::equations::mirrorMismatch [dict get $mirror(10n) gm/ID] \
+            [expr {[dict get $avt nfet_01v8_lvt avt_mv_um] / 1000.0}] $w $l $series]}]
+    }
+
+    set result [dict create mirror_gain [drs::equations::mirrorGain 1 1 0 1.3 $temperature] \
         rin_kohm [expr {$rin / 1e3}] bias_err_mv 0.0 iflat_pct $iflat swing_v $swing \
         peaking_1n_db [dict get $loop(1n) peaking_db] peaking_10n_db [dict get $loop(10n) peaking_db] \
         noise_1n_uv [expr {1e6 * $noise}] aout_v $aout din_v $din(10n) vz_v $vz \
@@ -124,7 +132,11 @@ proc drs::predict::figures {targets sizes tables corner} {
             reset_uv [expr {1e6 * $reset}] dr_db [drs::equations::dynamicRange $swing $floor] \
             pm_1n_deg [dict get $loop(1n) pm_deg] pm_10n_deg [dict get $loop(10n) pm_deg] \
             mi_vdsat_10n [dict get $mi(10n) VDSAT] mi_margin_10n \
-            [expr {$vcom - $din(10n) - [dict get $mi(10n) VDSAT]}]]
+            [expr {$vcom - $din(10n) - [dict get $mi(10n) VDSAT]}]]]
+    if {$fpn ne ""} {
+        dict set result extra mirror_fpn_pct $fpn
+    }
+    return $result
 }
 
 # Take the slope factor from gm/ID in weak inversion

@@ -33,16 +33,21 @@ The last line of `signoff run signoff/bgmi.toml` gives the verdict. Only SIGNOFF
 
 ## Changing a size
 
-The sizing tool does not write the sizes yet, so a size is changed by hand in two places: the device's entry in design/bgmi.sizes.tcl, and its instance in the schematic (cells/bgmi_pixel.spice or cells/bgmi_rowhalf.spice). `make netlists` holds each schematic to its group of the sizes file and fails on any W, L, nf, m, series count or device that differs, and the layout scripts draw from the sizes file. Run `make check` afterwards, because the layout, LVS and every row move with the size.
+Sizes are set in design/bgmi.targets.tcl, not in the sizes file. Each device there has a rule: fixed (W and L chosen for the layout or a bench), offset (gate area from the device's share of the offset sigma at IN, by the threshold spread that the tool measures on the kit's mismatch models) or replica (fingers of another device). After a change, write the sizes with
+
+    tclsh tool/drs.tcl size --out design/bgmi.sizes.tcl
+
+and bring the schematic (cells/bgmi_pixel.spice or cells/bgmi_rowhalf.spice) to the new sizes by hand, because the tool does not write netlists yet. `make netlists` holds each schematic to the sizes file and fails on any W, L, nf, m, series count or device that differs, `make sizes-check` fails when the sizes file differs from what the tool writes, and the layout scripts draw from the sizes file. Run `make check` afterwards, because the layout, LVS and every row move with the size.
 
 ## Repository
 
 | path | contents |
 | --- | --- |
-| design/bgmi.sizes.tcl | every device of the pixel and of the row half, and the operating values, read by the netlists' check and the layout scripts |
+| design/bgmi.targets.tcl | what the designer sets: the specification's figures, operating values, bias currents, the threshold spread run and each device's sizing rule |
+| design/bgmi.sizes.tcl | every device of the pixel and of the row half, and the operating values, written by `tclsh tool/drs.tcl size` and read by the netlists' check and the layout scripts |
 | cells/ | hand-written schematics, one .subckt per cell; the tile's netlist is written to build/netlists by tool/tile_netlist.tcl |
 | layout/ | Magic Tcl scripts that draw the pixel and the row half with the kit's device generators, and assemble the slice and the tile from them |
-| tool/ | the sizing tool (package `drs`: ngspice driver, tables), the sizes check and the guard-ring check |
+| tool/ | the sizing tool (package `drs`: ngspice driver, tables, equations, sizing, predicted figures and the check's decks), the sizes check and the guard-ring check |
 | signoff/ | the sign-off configuration, the locked limits, the pending list, and crossings.toml, the crossing corners for `signoff sim` |
 | benches/ | the slice's sign-off benches (slice_dc.cir, slice_ramp.cir), and rin_check.cir, which signoff/crossings.toml runs outside CI |
 | benches/dev/ | development benches, not used by sign-off |
@@ -59,6 +64,8 @@ The tool is run as `tclsh tool/drs.tcl COMMAND`. `tclsh tool/drs.tcl help` (or `
 | --- | --- |
 | `tables --corner tt\|ss\|ff\|all --out DIR ?--short?` | writes the gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, one CSV per device and corner, each corner from one ngspice process and one load of sky130.lib.spice |
 | `lookup --table FILE --column NAME --w W --l L --vds V --vsb V (--gmid G \| --vgs V)` | prints any column of a table at a gm/ID or a VGS, interpolating between grid points, and fails outside the table |
+| `size ?--targets FILE? ?--tables DIR? (--out FILE \| --compare FILE)` | measures the threshold spread, sizes every device from design/bgmi.targets.tcl and the full tt tables, and writes the sizes file or holds a committed one to it on the 0.005 um grid |
+| `check --corner tt\|ss\|ff\|all ?--targets FILE? ?--sizes FILE? ?--tables DIR? ?--out DIR?` | writes its own decks of the slice schematic, runs them in ngspice and prints each predicted figure beside the simulated one, with the saturation margin of every device of the pixel |
 
 `make tables` writes the full tables of the three corners to build/tables, two corners at a time, and `make test` writes them first. `--short` is the coarse grid that the quick tests use. The columns are W, L, VGS, VDS, VSB, ID, gm, gds, gm/ID, ID/W, gm/gds, VTH and VDSAT at the corner's temperature (tt 27 C, ss 85 C, ff -40 C), with the pfet's values given as magnitudes referred to its source. W is the width of one finger, because the kit's models bin on it.
 
