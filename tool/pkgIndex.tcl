@@ -5,5 +5,6 @@ package ifneeded drs 0.1 [list apply {{dir} {
     source [file join $dir sizes.tcl]
     source [file join $dir ngspice.tcl]
     source [file join $dir tables.tcl]
+    source [file join $dir check.tcl]
     package provide drs 0.1
 }} $dir]
