@@ -8,5 +8,6 @@ package ifneeded drs 0.1 [list apply {{dir} {
     source [file join $dir equations.tcl]
     source [file join $dir sizing.tcl]
     source [file join $dir predict.tcl]
+    source [file join $dir check.tcl]
     package provide drs 0.1
 }} $dir]
