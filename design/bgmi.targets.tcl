@@ -36,6 +36,7 @@ set targets {
         icas_na 0.53
         imin_na 1
         imax_na 10
+        mfx_weight 0.5
     }
     pelgrom {
         corner tt

@@ -35,9 +35,9 @@ namespace eval ::predict::tests {
     }
 
     # Check against hand calculations
-    test predict-swing {the swing is 10 nA x 50 us over CINT of 2 fF/um2 x 460 um2 + 0.19 fF/um x 86 um} -body {
+    test predict-swing {the swing is 10.3 nA (source and shunt) x 50 us over CINT of 2 fF/um2 x 460 um2 + 0.19 fF/um x 86 um} -body {
         format %.4f [dict get [predicted] swing_v]
-    } -result 0.5340
+    } -result 0.5500
 
     test predict-aout {AOUT lies in its window, and MI's margin is VCOM less DIN less MI's VDSAT} -body {
         set figures [predicted]
@@ -51,6 +51,21 @@ namespace eval ::predict::tests {
         set figures [predicted]
         expr {[dict get $figures rin_kohm] > 0.1 && [dict get $figures rin_kohm] < 10}
     } -result 1
+
+    test predict-offset {with the kit's 5.456 and 10.89 mV um, the offset sigma is the hand budget's 3.64 mV within 10 %} -body {
+        set tables [dict create]
+        foreach kind [drs::tables::devices] {
+            dict set tables $kind [drs::tables::read [path build/tables/${kind}_tt.csv]]
+        }
+        set figures [drs::predict::figures [drs::size::load [path design/bgmi.targets.tcl]] \
+            [sizes::load [path design/bgmi.sizes.tcl]] $tables tt \
+            {nfet_01v8_lvt {avt_mv_um 5.456} pfet_01v8_lvt {avt_mv_um 10.89}}]
+        set sigma [dict get $figures extra offset_sigma_mv]
+        puts [format "predict.test: offset sigma %.3f mV, 3 sigma %.2f mV" $sigma \
+            [dict get $figures extra bias_err_3sigma_mv]]
+        list [expr {abs($sigma / 3.64 - 1) < 0.1}] \
+            [expr {abs([dict get $figures extra bias_err_3sigma_mv] - 3 * $sigma) < 1e-9}]
+    } -result {1 1}
 
     # Lay out the comparison
     test predict-error {the error is a percentage, or a difference where the simulated figure is zero} -body {

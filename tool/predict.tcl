@@ -53,8 +53,10 @@ proc drs::predict::figures {targets sizes tables corner {avt {}}} {
     set vcom [dict get $operating vcom]
     set temperature [drs::tables::temperature $corner]
     set window [expr {[dict get $operating window_us] * 1e-6}]
-    set imax [expr {[dict get $bias imax_na] * 1e-9}]
-    set imin [expr {[dict get $bias imin_na] * 1e-9}]
+    # The detector's shunt adds its own current to the source's at VCOM
+    set shunt [expr {([dict get $operating vdet] - $vcom) / ([dict get $operating rdet_gohm] * 1e9)}]
+    set imax [expr {[dict get $bias imax_na] * 1e-9 + $shunt}]
+    set imin [expr {[dict get $bias imin_na] * 1e-9 + $shunt}]
     set ima1 [expr {[dict get $bias ima1_na] * 1e-9}]
     set ifold [expr {[dict get $bias ifold_na] * 1e-9}]
     set icas [expr {[dict get $bias icas_na] * 1e-9}]
@@ -116,8 +118,26 @@ proc drs::predict::figures {targets sizes tables corner {avt {}}} {
     set reset [drs::equations::resetNoise $cint $temperature]
     set floor [expr {sqrt($noise ** 2 + $reset ** 2)}]
 
-    # Pixel FPN of the mirror from the measured threshold spread
+    # Offset at IN, each device's threshold spread weighed by its gm over
+    # MA1's. VBP moves MA2 and MFX alike, so MDBP carries the difference.
     set fpn {}
+    set offset {}
+    if {[dict exists $avt nfet_01v8_lvt avt_mv_um] && [dict exists $avt pfet_01v8_lvt avt_mv_um]} {
+        set fold [expr {[dict get $ma2 gm] / [dict get $ma1 gm]}]
+        set sink [expr {[dict get $ma5 gm] / [dict get $ma1 gm]}]
+        set follower [dict get $bias mfx_weight]
+        set terms {}
+        foreach {name weight} [list MA1 1.0 MREP 1.0 MA2 $fold MA5 $sink MFX $follower \
+                MDBP [expr {$fold - $follower}] MFP $sink] {
+            lassign [Size $sizes $name] w l series nf kind
+            set coefficient [expr {[dict get $avt $kind avt_mv_um] / 1000.0}]
+            lappend terms [list [drs::equations::pelgromSigma $coefficient [expr {$w * $nf}] \
+                [expr {$l * $series}]] $weight]
+        }
+        set offset [drs::equations::offsetSigma $terms]
+    }
+
+    # Pixel FPN of the mirror from the measured threshold spread
     if {[dict exists $avt nfet_01v8_lvt avt_mv_um]} {
         lassign [Size $sizes MN1] w l series
         set fpn [expr {100 * [drs::equations::mirrorMismatch [dict get $mirror(10n) gm/ID] \
@@ -135,6 +155,10 @@ proc drs::predict::figures {targets sizes tables corner {avt {}}} {
             [expr {$vcom - $din(10n) - [dict get $mi(10n) VDSAT]}]]]
     if {$fpn ne ""} {
         dict set result extra mirror_fpn_pct $fpn
+    }
+    if {$offset ne ""} {
+        dict set result extra offset_sigma_mv [expr {1000 * $offset}]
+        dict set result extra bias_err_3sigma_mv [expr {1000 * [drs::equations::biasError $offset 3]}]
     }
     return $result
 }
