@@ -115,8 +115,18 @@ proc drs::predict::figures {targets sizes tables corner {avt {}}} {
     set charge [drs::equations::windowIntegral [list apply {{value frequency} {return $value}} $density] \
         $window 1 1e8]
     set noise [expr {sqrt($charge) / $cint}]
+
+    # Input-referred noise of MA1 and MI through the detector's shunt, thesis (3.1) to (3.5)
+    set rdet [expr {[dict get $operating rdet_gohm] * 1e9}]
+    set input [drs::equations::inputReferredNoise \
+        [expr {sqrt([drs::equations::gateNoise [dict get $ma1 gm] $temperature])}] \
+        [expr {sqrt([drs::equations::gateNoise [dict get $mi(1n) gm] $temperature])}] $rdet]
+    set inputCharge [drs::equations::windowIntegral [list apply {{value frequency} {return $value}} $input] \
+        $window 1 1e8]
+    set inputNoise [expr {sqrt($inputCharge) / $cint}]
     set reset [drs::equations::resetNoise $cint $temperature]
-    set floor [expr {sqrt($noise ** 2 + $reset ** 2)}]
+    set budget [drs::equations::noiseBudget [dict create mirror $noise input $inputNoise reset $reset]]
+    set floor [dict get $budget total]
 
     # Offset at IN, each device's threshold spread weighed by its gm over
     # MA1's. VBP moves MA2 and MFX alike, so MDBP carries the difference.
@@ -149,7 +159,8 @@ proc drs::predict::figures {targets sizes tables corner {avt {}}} {
         peaking_1n_db [dict get $loop(1n) peaking_db] peaking_10n_db [dict get $loop(10n) peaking_db] \
         noise_1n_uv [expr {1e6 * $noise}] aout_v $aout din_v $din(10n) vz_v $vz \
         extra [dict create gain $gain cint_pf [expr {$cint * 1e12}] cc_pf [expr {$cc * 1e12}] \
-            reset_uv [expr {1e6 * $reset}] dr_db [drs::equations::dynamicRange $swing $floor] \
+            reset_uv [expr {1e6 * $reset}] input_noise_uv [expr {1e6 * $inputNoise}] \
+            noise_floor_1n_uv [expr {1e6 * $floor}] dr_db [drs::equations::dynamicRange $swing $floor] \
             pm_1n_deg [dict get $loop(1n) pm_deg] pm_10n_deg [dict get $loop(10n) pm_deg] \
             mi_vdsat_10n [dict get $mi(10n) VDSAT] mi_margin_10n \
             [expr {$vcom - $din(10n) - [dict get $mi(10n) VDSAT]}]]]
