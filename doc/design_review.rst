@@ -49,7 +49,7 @@ First review
      - AOUT moves by about 0.6 V over the kit's spread and falls under the sink's window at ss and -40 C.
      - serious
      - MI in its own n-well on IN, AOUT budgeted against the output window, and a margin report from the tool.
-     - Rows ``rin`` and ``bias_err`` at every corner on the tile's dc bench, which the issue of the tile rows brings (pending ``bgmi:spec:rin``, ``bgmi:spec:bias_err``), and the sizing tool's report of AOUT and every saturation margin, which the sizing issue brings (pending ``plan:tool:margins``).
+     - Rows ``rin`` and ``bias_err`` at every corner on the tile's dc bench, which the issue of the tile rows brings (pending ``bgmi:spec:rin``, ``bgmi:spec:bias_err``), and the margin report of ``tclsh tool/drs.tcl check``, which prints AOUT and the saturation margin of every transistor of the pixel at tt, ss and ff on the slice schematic (``doc/sizing_tool.md``). The crossings are not in that report.
    * - R8
      - Cutting MA1's length would not fail ``spec:rin``.
      - serious
@@ -64,7 +64,7 @@ First review
      - Dynamic range with the noise taken at full scale had 0 dB to 2 dB of margin.
      - minor
      - DR takes the noise floor at 1 nA; the full-scale SNR is a stretch row.
-     - Unit test of the noise integral against S T / 2, which comes with the sizing tool (pending ``plan:test:noise_integral``).
+     - Unit test ``equations-window-white`` of the window-weighted noise integral against S T / 2, and ``equations-window-half``, which a wrong T fails. The DR row itself needs the slice's noise bench (pending ``bgmi:spec:dr``).
    * - R11
      - Rin and the stretch row are below ngspice's default tolerances.
      - minor
@@ -160,8 +160,8 @@ The drawn tile of commit 63bacd0 was run after extraction on benches outside the
    * - R22
      - An exact comparison of the sizes file is fragile.
      - minor
-     - Comes with the sizing flow, which writes the sizes file.
-     - Not built yet. The sizing issue brings the ``size`` command and the CI check against the committed sizes file (pending ``plan:tool:size``).
+     - The sizes file is written by ``tclsh tool/drs.tcl size`` from ``design/bgmi.targets.tcl``, and CI compares it on the 0.005 um grid after sizing from the same full tables.
+     - ``make sizes-check`` in CI, which runs ``tclsh tool/drs.tcl size --compare design/bgmi.sizes.tcl`` on the full tt tables, and the tests ``sizing-command-committed`` and ``sizing-command-drift``. The rules round each size up to a coarse drawing step, so the sizes sit well inside their steps.
 
 The offset budget below takes the kit's threshold spread (5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt) and weighs each device by its transconductance over MA1's at the tt operating point of the schematic. MA1 carries 0.60 nA at 29.5 /V, the p-stacks 1.13 nA at 14.6 /V and the n-stacks 0.53 nA at 25 /V. MDBP's weight is MA2's less MFX's, because VBP moves both. MDBN and MFN drop out, because VBN scales MA5 and, through MFP, MA2 and MFX alike.
 
