@@ -85,3 +85,18 @@ namespace eval ::predict::tests {
         list [lrange $first $index+1 $index+2] [expr {$first eq $second}]
     } -result {{{  MI          0.100} {  MA1         0.300}} 1}
 }
+
+namespace eval ::predict::tests {
+    # Check the peaking of the loop with its zero against a hand calculation
+    test predict-peaking-hand {wp = 4 wu with no DIN pole peaks 10 log10(4/3) = 1.249 dB at w = sqrt(2) wu} -body {
+        format %.3f [drs::predict::Peaking 4.0 1.0 1e12]
+    } -result 1.249
+
+    test predict-peaking-filtered {a DIN pole at wu takes the peaking below the loop's own} -body {
+        expr {[drs::predict::Peaking 4.0 1.0 1.0] < 1.249}
+    } -result 1
+
+    test predict-peaking-garbled {a frequency of zero fails} -body {
+        drs::predict::Peaking 4.0 0 1.0
+    } -returnCodes error -result {peaking: "0" is not a positive frequency}
+}

@@ -104,9 +104,16 @@ proc drs::predict::figures {targets sizes tables corner {avt {}}} {
     lassign [Size $sizes CC] ccW ccL
     lassign [drs::equations::mimDensities cap_mim_m3_2 $corner] area perimeter
     set cc [drs::equations::mimCapacitance $ccW $ccL $area $perimeter]
+    # Loop at both currents. IN carries the detector, MA1's gate and MI's
+    # gate to source; DIN carries the gates of both mirror stacks.
     set cdet [expr {[dict get $operating cdet_pf] * 1e-12}]
+    lassign [Size $sizes MN1] - - series
     foreach tag {1n 10n} {
-        set loop($tag) [drs::equations::loop [dict get $ma1 gm] $cc [dict get $mi($tag) gm] $cdet]
+        set cin [expr {$cdet + [dict get $ma1 cgg] + [dict get $mi($tag) cgs]}]
+        set loop($tag) [drs::equations::loop [dict get $ma1 gm] $cc [dict get $mi($tag) gm] $cin]
+        set cdin [expr {2 * $series * [dict get $mirror($tag) cgg]}]
+        set peaking($tag) [Peaking [expr {[dict get $mi($tag) gm] / $cin}] \
+            [expr {[dict get $ma1 gm] / $cc}] [expr {[dict get $mirror($tag) gm] / $cdin}]]
     }
 
     # Noise of both mirror sides at 1 nA over the window, white only
@@ -156,12 +163,12 @@ proc drs::predict::figures {targets sizes tables corner {avt {}}} {
 
     set result [dict create mirror_gain [drs::equations::mirrorGain 1 1 0 1.3 $temperature] \
         rin_kohm [expr {$rin / 1e3}] bias_err_mv 0.0 iflat_pct $iflat swing_v $swing \
-        peaking_1n_db [dict get $loop(1n) peaking_db] peaking_10n_db [dict get $loop(10n) peaking_db] \
+        peaking_1n_db $peaking(1n) peaking_10n_db $peaking(10n) \
         noise_1n_uv [expr {1e6 * $noise}] aout_v $aout din_v $din(10n) vz_v $vz \
         extra [dict create gain $gain cint_pf [expr {$cint * 1e12}] cc_pf [expr {$cc * 1e12}] \
             reset_uv [expr {1e6 * $reset}] input_noise_uv [expr {1e6 * $inputNoise}] \
             noise_floor_1n_uv [expr {1e6 * $floor}] dr_db [drs::equations::dynamicRange $swing $floor] \
-            pm_1n_deg [dict get $loop(1n) pm_deg] pm_10n_deg [dict get $loop(10n) pm_deg] \
+            loop_only_peaking_1n_db [dict get $loop(1n) peaking_db] pm_1n_deg [dict get $loop(1n) pm_deg] pm_10n_deg [dict get $loop(10n) pm_deg] \
             mi_vdsat_10n [dict get $mi(10n) VDSAT] mi_margin_10n \
             [expr {$vcom - $din(10n) - [dict get $mi(10n) VDSAT]}]]]
     if {$fpn ne ""} {
@@ -216,4 +223,27 @@ proc drs::predict::Error {predicted simulated} {
         return [format "%+.3g abs" [expr {$predicted - $simulated}]]
     }
     format "%+.1f %%" [expr {100.0 * ($predicted / $simulated - 1.0)}]
+}
+
+# Peaking of the mirror output. The loop gives the current through MI as
+# wp (s + wu) / (s^2 + wp s + wp wu), whose zero at wu = gm(MA1)/CC the
+# loop's own damping leaves out, and the pole at DIN, wd = gm/C(DIN),
+# filters it on its way to INT. All in rad/s.
+proc drs::predict::Peaking {wp wu wd} {
+    foreach value [list $wp $wu $wd] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "peaking: \"$value\" is not a positive frequency"
+        }
+    }
+    set low [expr {1e-3 * min($wp, $wu, $wd)}]
+    set high [expr {1e3 * max($wp, $wu, $wd)}]
+    set points [expr {int(ceil(400 * log10($high / $low)))}]
+    set peak 1.0
+    for {set index 0} {$index <= $points} {incr index} {
+        set w [expr {$low * 10 ** ($index / 400.0)}]
+        set numerator [expr {$wp * hypot($w, $wu)}]
+        set denominator [expr {hypot($wp * $wu - $w ** 2, $wp * $w) * hypot(1.0, $w / $wd)}]
+        set peak [expr {max($peak, $numerator / $denominator)}]
+    }
+    expr {20 * log10($peak)}
 }

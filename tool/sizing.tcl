@@ -214,7 +214,7 @@ proc drs::size::atCurrent {table w l vds vsb current} {
     }
     set vgs [expr {0.5 * ($low + $high)}]
     set result [dict create VGS $vgs]
-    foreach column {ID gm gds gm/ID VTH VDSAT} {
+    foreach column {ID gm gds gm/ID VTH VDSAT cgg cgs} {
         dict set result $column [drs::tables::lookup $table $column {*}$query -vgs $vgs]
     }
     return $result
