@@ -265,7 +265,9 @@ namespace eval ::tables::tests {
         }
         set count [llength $gmids]
         set curve [dict create vgs $vgs id $id gm $gm gds [lrepeat $count 1e-8] \
-            vth [lrepeat $count 0.4] vdsat [lrepeat $count 0.1]]
+            vth [lrepeat $count 0.4] vdsat [lrepeat $count 0.1] gmb [lrepeat $count 2e-7] \
+            cgg [lrepeat $count 2e-15] cgs [lrepeat $count 1.5e-15] cgd [lrepeat $count 3e-16] \
+            cdd [lrepeat $count 4e-16]]
         dict create path made-up device nfet_01v8_lvt corner tt temperature 27 grid made-up \
             w 1 l 1 vds 0.6 vsb 0 vgs $vgs count $count \
             curves [dict create [drs::tables::Key 1 1 0.6 0] $curve]
@@ -308,8 +310,8 @@ namespace eval ::tables::tests {
     } -returnCodes error -match glob -result {give either -gmid or -vgs, not both or neither*}
 
     test tables-args-column {an unknown column fails} -body {
-        lookup nfet_01v8_lvt gmb -l 1 -vds 0.6 -vsb 0 -vgs 0.5
-    } -returnCodes error -match glob -result {unknown column "gmb" *}
+        lookup nfet_01v8_lvt cgb -l 1 -vds 0.6 -vsb 0 -vgs 0.5
+    } -returnCodes error -match glob -result {unknown column "cgb" *}
 
     test tables-args-not-number {a value that is not a number fails} -body {
         lookup nfet_01v8_lvt ID -l 1u -vds 0.6 -vsb 0 -vgs 0.5
@@ -334,7 +336,7 @@ namespace eval ::tables::tests {
 
     test tables-short-row {a short row fails} -body {
         drs::tables::read [path tests/cases/tables_short_row.csv]
-    } -returnCodes error -match glob -result {*tables_short_row.csv:5: 12 fields, the header has 13}
+    } -returnCodes error -match glob -result {*tables_short_row.csv:5: 17 fields, the header has 18}
 
     test tables-wrong-header {a wrong header fails} -body {
         drs::tables::read [path tests/cases/tables_bad_header.csv]
@@ -387,7 +389,7 @@ namespace eval ::tables::tests {
         readChanged vds {
             lmap line $lines {
                 set fields [split $line ,]
-                if {[lindex $fields 0] eq "2" || [llength $fields] != 13 || [lindex $fields 3] ne "0.3"} {
+                if {[lindex $fields 0] eq "2" || [llength $fields] != 18 || [lindex $fields 3] ne "0.3"} {
                     set line
                 } else {
                     join [lreplace $fields 3 3 0.35] ,
@@ -442,8 +444,11 @@ namespace eval ::tables::tests {
         drs::tables::readData [data $name $lines] nfet_01v8_lvt 1 1 $dataGrid
     }
 
-    proc dataRow {vgs {id 1e-9}} {
-        format "%g 0.3 0 %g 2e-8 1e-10 0.4 0.05" $vgs $id
+    # Give one data row: bias, ID, gm, gds, VTH, VDSAT, gmbs, then the
+    # intrinsic capacitances, the overlaps and the drain junction
+    proc dataRow {vgs {id 1e-9} {cgd -5e-18}} {
+        format "%g 0.3 0 %g 2e-8 1e-10 0.4 0.05 4e-9 4e-15 -3e-15 %g 6e-18 2.5e-16 2.5e-16 1e-20 1e-16" \
+            $vgs $id $cgd
     }
 
     variable dataHeader "v-sweep [join [drs::tables::vectors nfet_01v8_lvt 1 1]]"
@@ -459,12 +464,12 @@ namespace eval ::tables::tests {
 
     test tables-data-fields {a data row with a field too few fails} -body {
         variable dataHeader
-        readData fields [list $dataHeader "0 0.3 0 1e-9 2e-8 1e-10 0.4"]
-    } -returnCodes error -match glob -result {*fields.dat:2: 7 fields, expected 8}
+        readData fields [list $dataHeader [join [lrange [dataRow 0] 0 end-1]]]
+    } -returnCodes error -match glob -result {*fields.dat:2: 16 fields, expected 17}
 
     test tables-data-not-number {a data field that is not a number fails} -body {
         variable dataHeader
-        readData number [list $dataHeader "0 0.3 0 1e-9 2e-8 nan? 0.4 0.05"]
+        readData number [list $dataHeader [lreplace [dataRow 0] 5 5 nan?]]
     } -returnCodes error -match glob -result {*number.dat:2: *gds\] "nan?" is not a number}
 
     test tables-data-extra {a data file with more rows than the grid fails} -body {
