@@ -338,6 +338,10 @@ namespace eval ::tables::tests {
         drs::tables::read [path tests/cases/tables_short_row.csv]
     } -returnCodes error -match glob -result {*tables_short_row.csv:5: 17 fields, the header has 18}
 
+    test tables-bad-cgd {a cgd that is not a number fails} -body {
+        drs::tables::read [path tests/cases/tables_bad_cgd.csv]
+    } -returnCodes error -match glob -result {*tables_bad_cgd.csv:4: cgd "9.367027e-17e" is not a number}
+
     test tables-wrong-header {a wrong header fails} -body {
         drs::tables::read [path tests/cases/tables_bad_header.csv]
     } -returnCodes error -match glob -result {*tables_bad_header.csv:2: header "*gm/Id (1/V)*", expected *}
@@ -405,6 +409,26 @@ namespace eval ::tables::tests {
         }
     } -returnCodes error -match glob -result {*zero.csv:8: ID 0 is not positive}
 
+    test tables-new-not-positive {a gmb or capacitance of zero fails} -body {
+        lmap column {gmb cgg cgs cgd cdd} index {13 14 15 16 17} {
+            catch {readChanged zero-$column [format {
+                set fields [split [lindex $lines 7] ,]
+                lreplace $lines 7 7 [join [lreplace $fields %d %d 0] ,]
+            } $index $index]} message
+            string match "*zero-$column.csv:8: $column 0 is not positive" $message
+        }
+    } -result {1 1 1 1 1}
+
+    test tables-new-not-number {a garbled gmb or capacitance fails} -body {
+        lmap column {gmb cgg cgs cgd cdd} index {13 14 15 16 17} {
+            catch {readChanged garbled-$column [format {
+                set fields [split [lindex $lines 7] ,]
+                lreplace $lines 7 7 [join [lreplace $fields %d %d [lindex $fields %d]x] ,]
+            } $index $index $index]} message
+            string match "*garbled-$column.csv:8: $column \"*x\" is not a number" $message
+        }
+    } -result {1 1 1 1 1}
+
     test tables-device-unknown {a table of a device that the tables do not know fails} -body {
         readChanged nokit {lreplace $lines 0 0 [string map {"device nfet_01v8_lvt" "device nokit"} [lindex $lines 0]]}
     } -returnCodes error -match glob -result {*nokit.csv:1: device "nokit" is not one that the tables know*}
@@ -445,10 +469,14 @@ namespace eval ::tables::tests {
     }
 
     # Give one data row: bias, ID, gm, gds, VTH, VDSAT, gmbs, then the
-    # intrinsic capacitances, the overlaps and the drain junction
-    proc dataRow {vgs {id 1e-9} {cgd -5e-18}} {
-        format "%g 0.3 0 %g 2e-8 1e-10 0.4 0.05 4e-9 4e-15 -3e-15 %g 6e-18 2.5e-16 2.5e-16 1e-20 1e-16" \
-            $vgs $id $cgd
+    # intrinsic cgg, cgs, cgd and cdd, the overlaps and the drain junction.
+    # The overlaps and the junction are equal, so that a total can be made
+    # exactly zero.
+    proc dataRow {vgs {id 1e-9} args} {
+        set values [dict create gmbs 4e-9 cgg 4e-15 cgs -3e-15 cgd -5e-18 cdd 6e-18]
+        set values [dict merge $values $args]
+        format "%g 0.3 0 %g 2e-8 1e-10 0.4 0.05 %s %s %s %s %s 2.5e-16 2.5e-16 0 2.5e-16" $vgs $id \
+            {*}[dict values $values]
     }
 
     variable dataHeader "v-sweep [join [drs::tables::vectors nfet_01v8_lvt 1 1]]"
@@ -491,6 +519,27 @@ namespace eval ::tables::tests {
         variable dataHeader
         readData id [list $dataHeader [dataRow 0 0] [dataRow 0.05] [dataRow 0.1]]
     } -returnCodes error -match glob -result {*id.dat:2: ID 0 is not positive}
+
+    test tables-data-new-not-positive {a data row whose gmb or total capacitance is zero fails} -body {
+        variable dataHeader
+        lmap {column parameter value} {gmb gmbs 0 cgg cgg -5e-16 cgs cgs 2.5e-16 cgd cgd 2.5e-16
+                cdd cdd -5e-16} {
+            catch {readData zero-$column [list $dataHeader [dataRow 0 1e-9 $parameter $value] \
+                [dataRow 0.05] [dataRow 0.1]]} message
+            string match "*zero-$column.dat:2: $column 0* is not positive" $message
+        }
+    } -result {1 1 1 1 1}
+
+    test tables-data-new-not-number {a garbled gmbs, capacitance, overlap or junction fails} -body {
+        variable dataHeader
+        lmap index {8 9 10 11 12 13 14 15 16} {
+            set row [dataRow 0]
+            catch {readData garbled-$index [list $dataHeader \
+                [lreplace $row $index $index [lindex $row $index]?] [dataRow 0.05] [dataRow 0.1]]} message
+            set parameter [lindex $drs::tables::parameters $index-3]
+            expr {[string match "*garbled-$index.dat:2: *\\\[$parameter\\\] \"*?\" is not a number" $message]}
+        }
+    } -result {1 1 1 1 1 1 1 1 1}
 
     test tables-data-missing {a data file that ngspice did not write fails} -body {
         variable dataGrid
@@ -683,4 +732,104 @@ namespace eval ::tables::tests {
         set between [drs::tables::lookup $table ID -l 0.5995 {*}$query]
         list [expr {$between == $below}] [expr {abs($edge / $below - 1) > 0.1}]
     } -result {1 1}
+
+    # Run an .op and an .ac of one nfet and one pfet between grid points, in
+    # three copies each with the AC drive on the gate, the drain or the source
+    variable devicePoints {
+        n {nfet_01v8_lvt 1 2.2 0.4625 0.45 0.1}
+        p {pfet_01v8_lvt 1 5.5 0.5375 0.7 0.3}
+    }
+    variable deviceValues {}
+    proc deviceReference {} {
+        variable deviceValues
+        variable devicePoints
+        if {$deviceValues ne ""} {
+            return $deviceValues
+        }
+        set netlist [list ".lib [drs::ngspice::library] tt" ".temp 27"]
+        set control {op}
+        set measures {}
+        set steps {}
+        dict for {channel point} $devicePoints {
+            lassign $point device w l vgs vds vsb
+            set sign [expr {$channel eq "n" ? 1 : -1}]
+            foreach copy {g d s} {
+                set name $copy$channel
+                set drive [dict create g {} d {} s {}]
+                dict set drive $copy " ac 1"
+                lappend netlist "vg_$name g_$name 0 [expr {$sign * $vgs}][dict get $drive g]" \
+                    "vd_$name d_$name 0 [expr {$sign * $vds}][dict get $drive d]" \
+                    "vs_$name s_$name 0 0[dict get $drive s]" \
+                    "vb_$name b_$name 0 [expr {-$sign * $vsb}]" \
+                    "x_$name d_$name g_$name s_$name b_$name sky130_fd_pr__$device w=$w l=$l"
+            }
+            set instance "@m.x_g$channel.msky130_fd_pr__$device"
+            foreach parameter {id gmbs cgg cgs cgd cdd cgso cgdo cgbo capbd} {
+                lappend control "let ${parameter}_$channel = $instance\[$parameter\]" \
+                    "print ${parameter}_$channel"
+            }
+
+            # The gate current gives cgg, cgd and cgs, the drain current cdd
+            lappend measures "let ac_cgg_$channel = -imag(i(vg_g$channel)) / (2 * pi * 1e6)" \
+                "let ac_cgd_$channel = imag(i(vg_d$channel)) / (2 * pi * 1e6)" \
+                "let ac_cgs_$channel = imag(i(vg_s$channel)) / (2 * pi * 1e6)" \
+                "let ac_cdd_$channel = -imag(i(vd_d$channel)) / (2 * pi * 1e6)" \
+                "print ac_cgg_$channel ac_cgd_$channel ac_cgs_$channel ac_cdd_$channel"
+
+            # Step VSB down and up by 1 mV for gmb
+            foreach side {near far} step {-0.001 0.001} {
+                lappend steps "alter vb_g$channel dc = [expr {-$sign * ($vsb + $step)}]" op \
+                    "let ${side}_$channel = $instance\[id\]" "print ${side}_$channel"
+            }
+            lappend steps "alter vb_g$channel dc = [expr {-$sign * $vsb}]"
+        }
+        lappend control "ac lin 1 1e6 1e6" {*}$measures {*}$steps
+        puts "tables.test: running the .op and .ac deck of one nfet and one pfet between grid points"
+        set deviceValues [drs::ngspice::run [drs::ngspice::deck "device data between grid points" \
+            [join $netlist \n] [join $control \n]] -dir [path build/test-tables/device] -name device]
+        return $deviceValues
+    }
+
+    # Give a new column of the full tt table and its two references at one point
+    proc deviceColumn {channel column} {
+        variable devicePoints
+        set values [deviceReference]
+        lassign [dict get $devicePoints $channel] device w l vgs vds vsb
+        set value [drs::tables::lookup [fullTable $device tt] $column -w $w -l $l -vds $vds \
+            -vsb $vsb -vgs $vgs]
+        foreach name {gmbs cgg cgs cgd cdd cgso cgdo cgbo capbd near far} {
+            set $name [dict get $values ${name}_$channel]
+        }
+        switch -- $column {
+            gmb {
+                set direct $gmbs
+                set other [expr {($near - $far) / 0.002}]
+            }
+            cgg {set direct [expr {$cgg + $cgso + $cgdo + $cgbo}]}
+            cgs {set direct [expr {$cgso - $cgs}]}
+            cgd {set direct [expr {$cgdo - $cgd}]}
+            cdd {set direct [expr {$cdd + $cgdo + $capbd}]}
+        }
+        if {$column ne "gmb"} {
+            set other [dict get $values ac_${column}_$channel]
+        }
+        puts [format "tables.test: %s %s %.5g, .op %.5g (%+.2f %%), %s %.5g (%+.2f %%)" $device \
+            $column $value $direct [expr {100 * ($value / $direct - 1)}] \
+            [expr {$column eq "gmb" ? "bulk step" : ".ac"}] $other [expr {100 * ($value / $other - 1)}]]
+        list $value $direct $other
+    }
+
+    # Hold gmb and each capacitance to the .op and to a second measure
+    foreach {column limit measure} {gmb 0.02 "a 2 mV step of VSB" cgg 0.02 ".ac at 1 MHz"
+            cgs 0.02 ".ac at 1 MHz" cgd 0.02 ".ac at 1 MHz" cdd 0.02 ".ac at 1 MHz"} {
+        test tables-op-$column "$column of nfet_01v8_lvt and pfet_01v8_lvt between grid points agrees\
+                with the .op and $measure within [expr {round($limit * 100)}] %" -body [format {
+            set result {}
+            foreach channel {n p} {
+                lassign [deviceColumn $channel %s] value direct other
+                lappend result [within $value $direct %s] [within $value $other %s]
+            }
+            return $result
+        } $column $limit $limit] -result {1 1 1 1}
+    }
 }

@@ -159,20 +159,19 @@ proc drs::tables::deck {corner gridName} {
         }
     }
 
-    # Save only what the tables need
-    set control [list "set wr_singlescale" "set wr_vecnames" "set appendwrite"]
-    foreach device [dict keys $devices] {
-        foreach w [dict get $grid w $device] {
-            foreach l [dict get $grid l $device] {
-                lappend control "save [join [vectors $device $w $l]]"
-            }
-        }
-    }
-
-    # Sweep the gate of each kind at every VDS and VSB, counting the sweeps
-    lappend control "let sweeps = 0"
+    # Sweep the gate of each kind at every VDS and VSB, counting the sweeps.
+    # Each sweep saves its own kind's vectors alone and its plot is dropped
+    # once written, because wrdata looks every name up in the whole plot and
+    # the run time grows with the product of the two.
+    set control [list "set wr_singlescale" "set wr_vecnames" "set appendwrite" "let sweeps = 0"]
     lappend control "foreach vds [dict get $grid vds]" "  foreach vsb [dict get $grid vsb]"
     foreach device [dict keys $devices] {
+        lappend control "    delete all"
+        foreach w [dict get $grid w $device] {
+            foreach l [dict get $grid l $device] {
+                lappend control "    save [join [vectors $device $w $l]]"
+            }
+        }
         lappend control "    alter vd_$device dc = \$vds" "    alter vb_$device dc = \$vsb" \
             "    dc vg_$device [join [dict get $grid vgs $device]]"
         foreach w [dict get $grid w $device] {
@@ -180,7 +179,7 @@ proc drs::tables::deck {corner gridName} {
                 lappend control "    wrdata [tag $device $w $l].dat [join [vectors $device $w $l]]"
             }
         }
-        lappend control "    let sweeps = sweeps + 1"
+        lappend control "    let sweeps = sweeps + 1" "    destroy all"
     }
     lappend control "  end" "end" "print sweeps"
     drs::ngspice::deck "gm/ID tables, sky130 $corner at $temperature C" \
@@ -470,16 +469,21 @@ proc drs::tables::read {path} {
     set curves [dict create]
     set number 2
     set count [llength $columns]
+    set format [join [lrepeat $count %g] ,]%n
+    set lastBias {}
     foreach line [lrange $lines 2 end] {
         incr number
         if {[string trim $line] eq ""} {
             continue
         }
-        set fields [split $line ,]
-        if {[llength $fields] != $count} {
-            error "$path:$number: [llength $fields] fields, the header has $count"
-        }
-        if {[catch {::tcl::mathop::+ {*}$fields}]} {
+
+        # Scan the numbers in one pass, and look closer only at a row that fails
+        set fields [scan $line $format]
+        if {[llength $fields] != $count + 1 || [lindex $fields end] != [string length $line]} {
+            set fields [split $line ,]
+            if {[llength $fields] != $count} {
+                error "$path:$number: [llength $fields] fields, the header has $count"
+            }
             foreach field $fields column $columns {
                 if {![string is double -strict [string trim $field]]} {
                     error "$path:$number: $column \"$field\" is not a number"
@@ -490,14 +494,24 @@ proc drs::tables::read {path} {
 
         # Hold gmb and the capacitances above zero like ID, gm and gds, since
         # the kit's models give them above zero at every point of the grids
-        foreach value [list $id $gm $gds $gmb $cgg $cgs $cgd $cdd] \
-                name {ID gm gds gmb cgg cgs cgd cdd} {
-            if {$value <= 0} {
-                error "$path:$number: $name $value is not positive"
+        if {$id <= 0 || $gm <= 0 || $gds <= 0 || $gmb <= 0 || $cgg <= 0 || $cgs <= 0
+                || $cgd <= 0 || $cdd <= 0} {
+            set texts [split $line ,]
+            foreach index {5 6 7 13 14 15 16 17} {
+                if {[lindex $fields $index] <= 0} {
+                    error "$path:$number: [lindex $columns $index] [string trim [lindex $texts $index]]\
+                        is not positive"
+                }
             }
         }
-        dict lappend curves [Key $w $l $vds $vsb] \
-            [list $vgs $id $gm $gds $vth $vdsat $gmb $cgg $cgs $cgd $cdd $number]
+
+        # Make a curve's key once, since its rows come together
+        set bias "$w $l $vds $vsb"
+        if {$bias ne $lastBias} {
+            set key [Key $w $l $vds $vsb]
+            set lastBias $bias
+        }
+        dict lappend curves $key [list $vgs $id $gm $gds $vth $vdsat $gmb $cgg $cgs $cgd $cdd $number]
     }
 
     # Hold every curve to the grid, whole and with no row twice
