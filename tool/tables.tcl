@@ -215,27 +215,34 @@ proc drs::tables::readData {path device w l grid} {
 
     set rows {}
     set number 0
+    set format [join [lrepeat [llength $names] %g]]%n
     foreach line [split $text \n] {
         incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
+        set line [string trimright $line]
 
-        # Check each block's header
-        if {[lindex $fields 0] eq "v-sweep"} {
-            if {[string tolower $fields] ne [string tolower $names]} {
-                error "$path:$number: columns \"$fields\", expected \"$names\""
+        # Scan the numbers in one pass, and look closer only at a line that fails
+        set fields [scan $line $format]
+        if {[llength $fields] != [llength $names] + 1 || [lindex $fields end] != [string length $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {![llength $fields]} {
+                continue
             }
-            continue
-        }
 
-        if {[llength $fields] != [llength $names]} {
-            error "$path:$number: [llength $fields] fields, expected [llength $names]"
-        }
-        foreach field $fields name $names {
-            if {![string is double -strict $field]} {
-                error "$path:$number: $name \"$field\" is not a number"
+            # Check each block's header
+            if {[lindex $fields 0] eq "v-sweep"} {
+                if {[string tolower $fields] ne [string tolower $names]} {
+                    error "$path:$number: columns \"$fields\", expected \"$names\""
+                }
+                continue
+            }
+
+            if {[llength $fields] != [llength $names]} {
+                error "$path:$number: [llength $fields] fields, expected [llength $names]"
+            }
+            foreach field $fields name $names {
+                if {![string is double -strict $field]} {
+                    error "$path:$number: $name \"$field\" is not a number"
+                }
             }
         }
         if {[llength $rows] >= $expected} {
@@ -252,7 +259,7 @@ proc drs::tables::readData {path device w l grid} {
                 VGS $wantVgs VDS $wantVds VSB $wantVsb"
         }
         if {$id <= 0} {
-            error "$path:$number: ID $id is not positive"
+            error "$path:$number: ID [lindex [regexp -all -inline {\S+} $line] 3] is not positive"
         }
 
         # Add the overlap and junction terms, turning the matrix entries into magnitudes
@@ -378,8 +385,9 @@ proc drs::tables::make {corner out args} {
             set channel [open $path.partial w]
             puts $channel [comment $device $corner $out $gridName]
             puts $channel [join [header] ,]
+            set format [join [lrepeat [llength [header]] %.7g] ,]
             foreach row [dict get $tables $device] {
-                puts $channel [join [lmap value $row {format %.7g $value}] ,]
+                puts $channel [format $format {*}$row]
             }
             close $channel
             lappend paths $path

@@ -60,7 +60,17 @@ The tool is run as `tclsh tool/drs.tcl COMMAND`. `tclsh tool/drs.tcl help` (or `
 | `tables --corner tt\|ss\|ff\|all --out DIR ?--short?` | writes the gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, one CSV per device and corner, each corner from one ngspice process and one load of sky130.lib.spice |
 | `lookup --table FILE --column NAME --w W --l L --vds V --vsb V (--gmid G \| --vgs V)` | prints any column of a table at a gm/ID or a VGS, interpolating between grid points, and fails outside the table |
 
-`make tables` writes the full tables of the three corners to build/tables, two corners at a time, and `make test` writes them first. `--short` is the coarse grid that the quick tests use. The columns are W, L, VGS, VDS, VSB, ID, gm, gds, gm/ID, ID/W, gm/gds, VTH and VDSAT at the corner's temperature (tt 27 C, ss 85 C, ff -40 C), with the pfet's values given as magnitudes referred to its source. W is the width of one finger, because the kit's models bin on it.
+`make tables` writes the full tables of the three corners to build/tables, two corners at a time, and `make test` writes them first. `--short` is the coarse grid that the quick tests use. The columns are W, L, VGS, VDS, VSB, ID, gm, gds, gm/ID, ID/W, gm/gds, VTH, VDSAT, gmb, cgg, cgs, cgd and cdd at the corner's temperature (tt 27 C, ss 85 C, ff -40 C), with the pfet's values given as magnitudes referred to its source, so gmb and the capacitances are positive for both channels. W is the width of one finger, because the kit's models bin on it.
+
+| column | unit | holds | from the BSIM4 outputs |
+| --- | --- | --- | --- |
+| gmb | S | body transconductance, -dID/dVSB | gmbs |
+| cgg | F | total capacitance at the gate | cgg + cgso + cgdo + cgbo |
+| cgs | F | gate to source capacitance | cgso - cgs |
+| cgd | F | gate to drain capacitance | cgdo - cgd |
+| cdd | F | total capacitance at the drain | cdd + cgdo + capbd |
+
+The BSIM4 outputs cgg, cgs, cgd and cdd hold the intrinsic charge model alone, and cgs and cgd are off-diagonal entries of its capacitance matrix, which are negative. The tables add the overlap and the drain junction, so each capacitance is what an .ac analysis sees at the terminals. The junction is taken at AD = PD = 0, the kit's default, which the design's netlists keep, so you must add the drain diffusion of your layout to cdd. The drain current noise densities are not in the tables.
 
 | grid | nfet_01v8_lvt, pfet_01v8_lvt | nfet_03v3_nvt |
 | --- | --- | --- |
@@ -70,9 +80,9 @@ The tool is run as `tclsh tool/drs.tcl COMMAND`. `tclsh tool/drs.tcl help` (or `
 | VDS (V) | 0.05 to 1.2, 12 points, 50 mV apart up to 0.3 V | the same |
 | VSB (V) | 0, 0.2, 0.4 | the same |
 
-A lookup interpolates the logs of ID, gm and gds, so that weak inversion and the knee above VDSAT follow the device. Along VGS it takes a cubic through four neighbours. In L (on a log scale), VDS (on a log scale) and VSB it takes a cubic Hermite curve whose slopes come from the points on either side, except at an edge of the kit's model bins, where the slope is taken from the bin's own side. W is weighed linearly on a log scale between the widths of the grid, which crosses model bins, so W is exact only at the grid's widths. The nfet_03v3_nvt current steps by up to a factor of ten at L = 0.6 um, where two of its bins meet, and an L between 0.599 um and 0.6 um takes the lower bin's curve.
+A lookup interpolates the logs of ID, gm, gds and gmb, so that weak inversion and the knee above VDSAT follow the device, and the capacitances as plain values per um of W with the same weights. Along VGS it takes a cubic through four neighbours. In L (on a log scale), VDS (on a log scale) and VSB it takes a cubic Hermite curve whose slopes come from the points on either side, except at an edge of the kit's model bins, where the slope is taken from the bin's own side. W is weighed linearly on a log scale between the widths of the grid, which crosses model bins, so W is exact only at the grid's widths. The nfet_03v3_nvt current steps by up to a factor of ten at L = 0.6 um, where two of its bins meet, and an L between 0.599 um and 0.6 um takes the lower bin's curve.
 
-The reader holds a table to the grid named in its first line: it fails on an unknown device, corner, temperature or grid, on a missing or repeated row, on a curve off the grid or one that lacks a VGS point, and on an ID, gm or gds that is not above zero. doc/sizing_tool.md gives the tables' size and time and their agreement with an .op between grid points.
+The reader holds a table to the grid named in its first line: it fails on an unknown device, corner, temperature or grid, on a missing or repeated row, on a curve off the grid or one that lacks a VGS point, and on an ID, gm, gds, gmb or capacitance that is not above zero, since the kit's models give every one of them above zero on the whole grid. doc/sizing_tool.md gives the tables' size and time and their agreement with an .op between grid points.
 
 ## The cells
 
