@@ -556,7 +556,7 @@ proc drs::tables::read {path} {
         set columnsOfCurve [dict create]
         foreach name {vgs id gm gds vth vdsat gmb cgg cgs cgd cdd} \
                 index {0 1 2 3 4 5 6 7 8 9 10} {
-            dict set columnsOfCurve $name [lsearch -all -inline -index $index -subindices $curve *]
+            dict set columnsOfCurve $name [lmap row $curve {lindex $row $index}]
         }
         dict set stored $key $columnsOfCurve
     }
