@@ -11,7 +11,14 @@ The ratio per point is 993, and the 20 sampled drain currents equal the table's 
 
 ## Size and time of the full tables
 
-On commit 4bf2f0e, `.ci/run` on two cores (`taskset -c 0,1`) wrote the full tables with `make tables` in 245 s, tt and ss side by side in 131 s and then ff in 114 s. ngspice took 102 s to 110 s of each corner, and reading its data and writing the tables the rest. Each corner's nfet_01v8_lvt and pfet_01v8_lvt tables hold 148,176 rows (about 15 MB) and its nfet_03v3_nvt table 39,528 rows (about 3.4 MB), so the three corners take about 100 MB in build/tables. Reading one of the larger tables takes about 3.5 s, and a lookup about 10 ms at a VGS and 0.1 s at a gm/ID. `--short` writes 800, 800 and 248 rows for tt in 8 s.
+On commit 96127dc, `taskset -c 2,3 make tables` wrote the full tables in 271 s, tt and ss side by side in 139 s and 145 s and then ff in 132 s, on a machine that was running other work. ngspice took 106 s to 119 s of each corner, and reading its data and writing the tables the rest. Each corner's nfet_01v8_lvt and pfet_01v8_lvt tables hold 148,176 rows of 18 columns (about 26 MB) and its nfet_03v3_nvt table 39,528 rows (about 7 MB), so the three corners take about 170 MB in build/tables. The same command on commit cd097b7, whose tables have 13 columns, took 270 s on the same machine, so gmb and the four capacitances cost no run time. They would cost much more if every saved vector stayed in one plot, because wrdata looks each name up in the whole plot. Each gate sweep therefore saves only its own device's vectors and drops its plot once written, and without that the 18 columns took 321 s and 338 s of ngspice for ss and tt (commit 3632cca).
+
+| commit | columns | read of nfet_01v8_lvt_tt.csv | lookup at a VGS | lookup at a gm/ID |
+| --- | --- | --- | --- | --- |
+| cd097b7 | 13 | 3.4 s to 5.1 s | 7 ms to 19 ms | 50 ms to 126 ms |
+| 94ba065 | 18 | 2.7 s to 4.7 s | 17 ms to 30 ms | 96 ms to 138 ms |
+
+The reads and lookups were timed in turns, five times each, with `taskset -c 2` and `drs::tables::read` and `drs::tables::lookup` (W 1.2 um, L 2.2 um, VDS 0.45 V, VSB 0.1 V, at VGS 0.4625 V or gm/ID 15 1/V). `--short` writes 800, 800 and 248 rows for tt in 8 s.
 
 ## Agreement between grid points
 
