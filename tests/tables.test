@@ -537,7 +537,7 @@ namespace eval ::tables::tests {
             catch {readData garbled-$index [list $dataHeader \
                 [lreplace $row $index $index [lindex $row $index]?] [dataRow 0.05] [dataRow 0.1]]} message
             set parameter [lindex $drs::tables::parameters $index-3]
-            expr {[string match "*garbled-$index.dat:2: *\\\[$parameter\\\] \"*?\" is not a number" $message]}
+            string match "*garbled-$index.dat:2: *\\\[$parameter\\\] \"*?\" is not a number" $message
         }
     } -result {1 1 1 1 1 1 1 1 1}
 
