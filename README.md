@@ -70,7 +70,7 @@ The tool is run as `tclsh tool/drs.tcl COMMAND`. `tclsh tool/drs.tcl help` (or `
 | cgd | F | gate to drain capacitance | cgdo - cgd |
 | cdd | F | total capacitance at the drain | cdd + cgdo + capbd |
 
-The BSIM4 outputs cgg, cgs, cgd and cdd hold the intrinsic charge model alone, and cgs and cgd are off-diagonal entries of its capacitance matrix, which are negative. The tables add the overlap and the drain junction, so each capacitance is what an .ac analysis sees at the terminals. The junction is taken at AD = PD = 0, the kit's default, which the design's netlists keep, so you must add the drain diffusion of your layout to cdd. The drain current noise densities are not in the tables.
+The BSIM4 outputs cgg, cgs, cgd and cdd hold the intrinsic charge model alone, and cgs and cgd are off-diagonal entries of its capacitance matrix, which are normally negative. The tables add the overlap and the drain junction, so each capacitance is what an .ac analysis sees at the terminals. The junction is taken at AD = PD = 0, the kit's default, which the design's netlists keep, so you must add the drain diffusion of your layout to cdd. The drain current noise densities are not in the tables.
 
 | grid | nfet_01v8_lvt, pfet_01v8_lvt | nfet_03v3_nvt |
 | --- | --- | --- |
