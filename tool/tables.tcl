@@ -59,9 +59,14 @@ namespace eval drs::tables {
         }
     }
 
-    variable columns {W L VGS VDS VSB ID gm gds gm/ID ID/W gm/gds VTH VDSAT}
-    variable units {um um V V V A S S 1/V A/um V/V V V}
-    variable parameters {id gm gds vth vdsat}
+    variable columns {W L VGS VDS VSB ID gm gds gm/ID ID/W gm/gds VTH VDSAT gmb cgg cgs cgd cdd}
+    variable units {um um V V V A S S 1/V A/um V/V V V S F F F F}
+
+    # The BSIM4 outputs cgg, cgs, cgd and cdd hold the intrinsic charge
+    # model only. The overlap (cgso, cgdo, cgbo) and the drain junction
+    # (capbd) are saved beside them and added, so that each column is the
+    # capacitance that an .ac analysis sees at the terminals.
+    variable parameters {id gm gds vth vdsat gmbs cgg cgs cgd cdd cgso cgdo cgbo capbd}
 }
 
 # Make the header row with units
@@ -154,20 +159,19 @@ proc drs::tables::deck {corner gridName} {
         }
     }
 
-    # Save only what the tables need
-    set control [list "set wr_singlescale" "set wr_vecnames" "set appendwrite"]
-    foreach device [dict keys $devices] {
-        foreach w [dict get $grid w $device] {
-            foreach l [dict get $grid l $device] {
-                lappend control "save [join [vectors $device $w $l]]"
-            }
-        }
-    }
-
-    # Sweep the gate of each kind at every VDS and VSB, counting the sweeps
-    lappend control "let sweeps = 0"
+    # Sweep the gate of each kind at every VDS and VSB, counting the sweeps.
+    # Each sweep saves its own kind's vectors alone and its plot is dropped
+    # once written, because wrdata looks every name up in the whole plot and
+    # the run time grows with the product of the two.
+    set control [list "set wr_singlescale" "set wr_vecnames" "set appendwrite" "let sweeps = 0"]
     lappend control "foreach vds [dict get $grid vds]" "  foreach vsb [dict get $grid vsb]"
     foreach device [dict keys $devices] {
+        lappend control "    delete all"
+        foreach w [dict get $grid w $device] {
+            foreach l [dict get $grid l $device] {
+                lappend control "    save [join [vectors $device $w $l]]"
+            }
+        }
         lappend control "    alter vd_$device dc = \$vds" "    alter vb_$device dc = \$vsb" \
             "    dc vg_$device [join [dict get $grid vgs $device]]"
         foreach w [dict get $grid w $device] {
@@ -175,7 +179,7 @@ proc drs::tables::deck {corner gridName} {
                 lappend control "    wrdata [tag $device $w $l].dat [join [vectors $device $w $l]]"
             }
         }
-        lappend control "    let sweeps = sweeps + 1"
+        lappend control "    let sweeps = sweeps + 1" "    destroy all"
     }
     lappend control "  end" "end" "print sweeps"
     drs::ngspice::deck "gm/ID tables, sky130 $corner at $temperature C" \
@@ -211,27 +215,34 @@ proc drs::tables::readData {path device w l grid} {
 
     set rows {}
     set number 0
+    set format [join [lrepeat [llength $names] %g]]%n
     foreach line [split $text \n] {
         incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
+        set line [string trimright $line]
 
-        # Check each block's header
-        if {[lindex $fields 0] eq "v-sweep"} {
-            if {[string tolower $fields] ne [string tolower $names]} {
-                error "$path:$number: columns \"$fields\", expected \"$names\""
+        # Scan the numbers in one pass, and look closer only at a line that fails
+        set fields [scan $line $format]
+        if {[llength $fields] != [llength $names] + 1 || [lindex $fields end] != [string length $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {![llength $fields]} {
+                continue
             }
-            continue
-        }
 
-        if {[llength $fields] != [llength $names]} {
-            error "$path:$number: [llength $fields] fields, expected [llength $names]"
-        }
-        foreach field $fields name $names {
-            if {![string is double -strict $field]} {
-                error "$path:$number: $name \"$field\" is not a number"
+            # Check each block's header
+            if {[lindex $fields 0] eq "v-sweep"} {
+                if {[string tolower $fields] ne [string tolower $names]} {
+                    error "$path:$number: columns \"$fields\", expected \"$names\""
+                }
+                continue
+            }
+
+            if {[llength $fields] != [llength $names]} {
+                error "$path:$number: [llength $fields] fields, expected [llength $names]"
+            }
+            foreach field $fields name $names {
+                if {![string is double -strict $field]} {
+                    error "$path:$number: $name \"$field\" is not a number"
+                }
             }
         }
         if {[llength $rows] >= $expected} {
@@ -239,7 +250,7 @@ proc drs::tables::readData {path device w l grid} {
         }
 
         # Refer the bias to the source and check it is the grid's
-        lassign $fields vgs drain bulk id gm gds vth vdsat
+        lassign $fields vgs drain bulk id gm gds vth vdsat gmbs cgg cgs cgd cdd cgso cgdo cgbo capbd
         set vds [expr {$sign * $drain}]
         set vsb [expr {-$sign * $bulk}]
         lassign [lindex $bias [llength $rows]] wantVgs wantVds wantVsb
@@ -248,9 +259,22 @@ proc drs::tables::readData {path device w l grid} {
                 VGS $wantVgs VDS $wantVds VSB $wantVsb"
         }
         if {$id <= 0} {
-            error "$path:$number: ID $id is not positive"
+            error "$path:$number: ID [lindex [regexp -all -inline {\S+} $line] 3] is not positive"
         }
-        lappend rows [list $wantVgs $wantVds $wantVsb $id $gm $gds $vth $vdsat]
+
+        # Add the overlap and junction terms, turning the matrix entries into magnitudes
+        set gateTotal [expr {$cgg + $cgso + $cgdo + $cgbo}]
+        set sourceTotal [expr {$cgso - $cgs}]
+        set drainTotal [expr {$cgdo - $cgd}]
+        set outputTotal [expr {$cdd + $cgdo + $capbd}]
+        foreach value [list $gmbs $gateTotal $sourceTotal $drainTotal $outputTotal] \
+                name {gmb cgg cgs cgd cdd} {
+            if {$value <= 0} {
+                error "$path:$number: $name $value is not positive"
+            }
+        }
+        lappend rows [list $wantVgs $wantVds $wantVsb $id $gm $gds $vth $vdsat \
+            $gmbs $gateTotal $sourceTotal $drainTotal $outputTotal]
     }
     if {[llength $rows] != $expected} {
         error "$path: [llength $rows] rows, the grid asks for $expected"
@@ -291,9 +315,10 @@ proc drs::tables::simulate {corner gridName folder args} {
             foreach l [dict get $grid l $device] {
                 set path [file join $run [tag $device $w $l].dat]
                 foreach row [readData $path $device $w $l $grid] {
-                    lassign $row vgs vds vsb id gm gds vth vdsat
+                    lassign $row vgs vds vsb id gm gds vth vdsat gmb cgg cgs cgd cdd
                     lappend rows [list $w $l $vgs $vds $vsb $id $gm $gds \
-                        [expr {$gm / $id}] [expr {$id / $w}] [expr {$gm / $gds}] $vth $vdsat]
+                        [expr {$gm / $id}] [expr {$id / $w}] [expr {$gm / $gds}] $vth $vdsat \
+                        $gmb $cgg $cgs $cgd $cdd]
                 }
             }
         }
@@ -312,7 +337,8 @@ proc drs::tables::comment {device corner out gridName} {
     }
     if {[dict get $devices $device channel] eq "p"} {
         set signs "values are magnitudes referred to the source (VGS is VSG, VDS is VSD,\
-            VSB is VBS, ID flows from source to drain, VTH is the VSG threshold)"
+            VSB is VBS, ID flows from source to drain, VTH is the VSG threshold,\
+            gmb and the capacitances are positive as for the nfet)"
     } elseif {$device eq "nfet_03v3_nvt"} {
         set signs "values are referred to the source, VGS and VTH keep their sign\
             (VTH is below zero at short L)"
@@ -321,7 +347,10 @@ proc drs::tables::comment {device corner out gridName} {
     }
     return "# generated by: $command; models: sky130.lib.spice section $corner;\
         temperature [temperature $corner] C; grid $gridName; device $device;\
-        W is the width of one finger, ID/W per um of W; $signs"
+        W is the width of one finger, ID/W per um of W; $signs; gmb is -dID/dVSB;\
+        cgg is the gate's total capacitance, cgs and cgd the gate's capacitance to\
+        source and drain and cdd the drain's total, each with its overlap, and cdd\
+        with the drain junction at the kit's default AD = PD = 0"
 }
 
 # Remove the folders that a failed or finished run leaves empty
@@ -356,8 +385,9 @@ proc drs::tables::make {corner out args} {
             set channel [open $path.partial w]
             puts $channel [comment $device $corner $out $gridName]
             puts $channel [join [header] ,]
+            set format [join [lrepeat [llength [header]] %.7g] ,]
             foreach row [dict get $tables $device] {
-                puts $channel [join [lmap value $row {format %.7g $value}] ,]
+                puts $channel [format $format {*}$row]
             }
             close $channel
             lappend paths $path
@@ -447,29 +477,49 @@ proc drs::tables::read {path} {
     set curves [dict create]
     set number 2
     set count [llength $columns]
+    set format [join [lrepeat $count %g] ,]%n
+    set lastBias {}
     foreach line [lrange $lines 2 end] {
         incr number
         if {[string trim $line] eq ""} {
             continue
         }
-        set fields [split $line ,]
-        if {[llength $fields] != $count} {
-            error "$path:$number: [llength $fields] fields, the header has $count"
-        }
-        if {[catch {::tcl::mathop::+ {*}$fields}]} {
+
+        # Scan the numbers in one pass, and look closer only at a row that fails
+        set fields [scan $line $format]
+        if {[llength $fields] != $count + 1 || [lindex $fields end] != [string length $line]} {
+            set fields [split $line ,]
+            if {[llength $fields] != $count} {
+                error "$path:$number: [llength $fields] fields, the header has $count"
+            }
             foreach field $fields column $columns {
                 if {![string is double -strict [string trim $field]]} {
                     error "$path:$number: $column \"$field\" is not a number"
                 }
             }
         }
-        lassign $fields w l vgs vds vsb id gm gds - - - vth vdsat
-        foreach value [list $id $gm $gds] name {ID gm gds} {
-            if {$value <= 0} {
-                error "$path:$number: $name $value is not positive"
+        lassign $fields w l vgs vds vsb id gm gds - - - vth vdsat gmb cgg cgs cgd cdd
+
+        # Hold gmb and the capacitances above zero like ID, gm and gds, since
+        # the kit's models give them above zero at every point of the grids
+        if {$id <= 0 || $gm <= 0 || $gds <= 0 || $gmb <= 0 || $cgg <= 0 || $cgs <= 0
+                || $cgd <= 0 || $cdd <= 0} {
+            set texts [split $line ,]
+            foreach index {5 6 7 13 14 15 16 17} {
+                if {[lindex $fields $index] <= 0} {
+                    error "$path:$number: [lindex $columns $index] [string trim [lindex $texts $index]]\
+                        is not positive"
+                }
             }
         }
-        dict lappend curves [Key $w $l $vds $vsb] [list $vgs $id $gm $gds $vth $vdsat $number]
+
+        # Make a curve's key once, since its rows come together
+        set bias "$w $l $vds $vsb"
+        if {$bias ne $lastBias} {
+            set key [Key $w $l $vds $vsb]
+            set lastBias $bias
+        }
+        dict lappend curves $key [list $vgs $id $gm $gds $vth $vdsat $gmb $cgg $cgs $cgd $cdd $number]
     }
 
     # Hold every curve to the grid, whole and with no row twice
@@ -504,8 +554,9 @@ proc drs::tables::read {path} {
     dict for {key curve} $curves {
         set curve [lsort -real -index 0 $curve]
         set columnsOfCurve [dict create]
-        foreach name {vgs id gm gds vth vdsat} index {0 1 2 3 4 5} {
-            dict set columnsOfCurve $name [lsearch -all -inline -index $index -subindices $curve *]
+        foreach name {vgs id gm gds vth vdsat gmb cgg cgs cgd cdd} \
+                index {0 1 2 3 4 5 6 7 8 9 10} {
+            dict set columnsOfCurve $name [lmap row $curve {lindex $row $index}]
         }
         dict set stored $key $columnsOfCurve
     }
@@ -682,9 +733,9 @@ proc drs::tables::Spline {vgsPoints values vgs} {
         + $t * (3.0 * ($p1 - $p2) + $p3 - $p0)))}
 }
 
-# Take the log of ID, gm and gds on a curve, where the device is exponential
+# Take the log of ID, gm, gds and gmb on a curve, where the device is exponential
 proc drs::tables::Logs {curve} {
-    foreach name {id gm gds} {
+    foreach name {id gm gds gmb} {
         dict set curve log$name [lmap value [dict get $curve $name] {expr {log($value)}}]
     }
     return $curve
@@ -740,7 +791,7 @@ proc drs::tables::GmidVgs {table key curve target} {
     expr {0.5 * ($below + $above)}
 }
 
-# Evaluate every column on one curve at a VGS, logs for ID, gm and gds
+# Evaluate every column on one curve at a VGS, logs for ID, gm, gds and gmb
 proc drs::tables::OnCurve {table key mode target} {
     set curve [Logs [dict get $table curves $key]]
     set vgsPoints [dict get $table vgs]
@@ -754,15 +805,16 @@ proc drs::tables::OnCurve {table key mode target} {
         set vgs $target
     }
     set values [dict create vgs $vgs]
-    foreach name {logid loggm loggds vth vdsat} {
+    foreach name {logid loggm loggds loggmb vth vdsat cgg cgs cgd cdd} {
         dict set values $name [Spline $vgsPoints [dict get $curve $name] $vgs]
     }
     return $values
 }
 
-# Look up any column at a gm/ID or a VGS. Between grid points ID, gm and gds
-# are interpolated as logs, in log W and log L, so that weak inversion and the
-# knee above VDSAT follow the device.
+# Look up any column at a gm/ID or a VGS. Between grid points ID, gm, gds and
+# gmb are interpolated as logs, in log W and log L, so that weak inversion and
+# the knee above VDSAT follow the device. The capacitances take the same
+# weights as plain values.
 proc drs::tables::lookup {table column args} {
     variable columns
     variable devices
@@ -825,7 +877,8 @@ proc drs::tables::lookup {table column args} {
     }
 
     # Weigh the curves around the point, per um of W
-    set sums [dict create vgs 0.0 logid 0.0 loggm 0.0 loggds 0.0 vth 0.0 vdsat 0.0]
+    set sums [dict create vgs 0.0 logid 0.0 loggm 0.0 loggds 0.0 loggmb 0.0 vth 0.0 vdsat 0.0 \
+        cgg 0.0 cgs 0.0 cgd 0.0 cdd 0.0]
     foreach wPair $pairs(w) {
         foreach lPair $pairs(l) {
             foreach vdsPair $pairs(vds) {
@@ -840,8 +893,11 @@ proc drs::tables::lookup {table column args} {
                         error "no curve at W $w um, L $l um, VDS $vds V, VSB $vsb V in $path"
                     }
                     set values [OnCurve $table $key $mode $target]
-                    foreach name {logid loggm loggds} {
+                    foreach name {logid loggm loggds loggmb} {
                         dict set values $name [expr {[dict get $values $name] - log($w)}]
+                    }
+                    foreach name {cgg cgs cgd cdd} {
+                        dict set values $name [expr {[dict get $values $name] / $w}]
                     }
                     dict for {name value} $values {
                         dict set sums $name [expr {[dict get $sums $name] + $weight * $value}]
@@ -853,8 +909,11 @@ proc drs::tables::lookup {table column args} {
 
     # Scale back from per um to the asked W
     set width [dict get $options -w]
-    foreach name {logid loggm loggds} {
+    foreach name {logid loggm loggds loggmb} {
         dict set sums $name [expr {[dict get $sums $name] + log($width)}]
+    }
+    foreach name {cgg cgs cgd cdd} {
+        dict set sums $name [expr {[dict get $sums $name] * $width}]
     }
     dict with sums {
         switch -- $column {
@@ -871,6 +930,11 @@ proc drs::tables::lookup {table column args} {
             gm/gds {return [expr {exp($loggm - $loggds)}]}
             VTH {return $vth}
             VDSAT {return $vdsat}
+            gmb {return [expr {exp($loggmb)}]}
+            cgg {return $cgg}
+            cgs {return $cgs}
+            cgd {return $cgd}
+            cdd {return $cdd}
         }
     }
 }
