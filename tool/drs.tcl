@@ -129,11 +129,11 @@ proc drs::cli::size {arguments} {
     set avt [drs::size::pelgrom $corner [dict get $targets pelgrom seed] \
         [dict get $targets pelgrom count] build/sizing]
     foreach kind [dict keys $avt] {
-        puts [format "size: %s A_VT %.3f mV um (sigma %s, %s ${corner}_mm, seed %s, %s samples a size)" \
+        puts [format "size: %s A_VT %.3f mV um (sigma %s; ${corner}_mm, seed %s, %s samples a size)" \
             $kind [dict get $avt $kind avt_mv_um] \
             [join [lmap {key value} [dict remove [dict get $avt $kind] avt_mv_um] {
                 format "%.3f mV at %s um" $value [string range $key 9 end]}] {, }] \
-            [expr {1}] [dict get $targets pelgrom seed] [dict get $targets pelgrom count]]
+            [dict get $targets pelgrom seed] [dict get $targets pelgrom count]]
     }
     lassign [drs::size::size $targets $tables $avt] sizes notes
     foreach note $notes {
@@ -172,6 +172,9 @@ proc drs::cli::check {arguments} {
     set sizes [sizes::load [dict get $values sizes]]
     set avt [drs::size::pelgrom [dict get $targets pelgrom corner] [dict get $targets pelgrom seed] \
         [dict get $targets pelgrom count] [file join [dict get $values out] pelgrom]]
+    dict for {kind facts} $avt {
+        puts [format "check: %s A_VT %.3f mV um" $kind [dict get $facts avt_mv_um]]
+    }
 
     foreach corner $corners {
         set tables [dict create]
