@@ -45,7 +45,7 @@ namespace eval ::cli::tests {
     test cli-help {help lists every command with its usage} -body {
         lassign [command help] code lines
         list $code [lindex $lines 0] [commandNames]
-    } -result {0 {usage: tclsh tool/drs.tcl COMMAND ?options?} {help tables lookup}}
+    } -result {0 {usage: tclsh tool/drs.tcl COMMAND ?options?} {help tables size check lookup}}
 
     test cli-help-option {--help prints the help and exits 0} -body {
         list [command --help] [command help]
@@ -62,7 +62,7 @@ namespace eval ::cli::tests {
             lappend answers $name $code [string match "usage: tclsh tool/drs.tcl $name*" [lindex $lines 0]]
         }
         set answers
-    } -result {help 0 1 tables 0 1 lookup 0 1}
+    } -result {help 0 1 tables 0 1 size 0 1 check 0 1 lookup 0 1}
 
     test cli-command-help-options {--help after other options still prints the usage} -body {
         lassign [command tables --corner tt --help] code lines
@@ -76,7 +76,7 @@ namespace eval ::cli::tests {
 
     test cli-unknown-command {an unknown command exits 2 with one line} -body {
         command tablez
-    } -result {2 {{drs: error: unknown command "tablez" (use help, tables, lookup)}}}
+    } -result {2 {{drs: error: unknown command "tablez" (use help, tables, size, check, lookup)}}}
 
     test cli-unknown-option {an unknown option of a command exits 2 with one line} -body {
         command tables --corner tt --bogus
