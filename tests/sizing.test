@@ -227,8 +227,13 @@ namespace eval ::sizing::tests {
         list $code [lsearch -inline $lines "size: devices MA1*"] [lindex $lines end]
     } -match glob -result {2 {size: devices MA1 w: sized 1.5, committed 1.45} {drs: error: *drift.sizes.tcl differs from the sizes in 1 places}}
 
-    test sizing-command-short-grid {size refuses tables of the short grid} -body {
-        lassign [command size --tables [path build/test-tables] --compare [path design/bgmi.sizes.tcl]] code lines
+    test sizing-command-short-grid {size refuses tables of the short grid} -setup {
+        variable folder
+        set short [file join $folder short]
+        puts "sizing.test: writing the short tt tables into $short"
+        drs::tables::make tt $short -short 1
+    } -body {
+        lassign [command size --tables $short --compare [path design/bgmi.sizes.tcl]] code lines
         list $code [lindex $lines end]
     } -match glob -result {2 {drs: error: *size takes the full grid}}
 
