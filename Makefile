@@ -25,6 +25,18 @@ build/layout/%.gds: layout/%.tcl design/bgmi.sizes.tcl tool/sizes.tcl
 	@if grep -q "^Error" build/layout/$*.log || [ ! -s $@ ]; then \
 		tail -20 build/layout/$*.log; echo "layout: $@ was not written"; rm -f $@; exit 1; fi
 
+# The tile is the finished block: draw it, then add the kit's waffle fill
+build/layout/bgmi_tile.gds: layout/bgmi_tile.tcl layout/bgmi_fill.tcl layout/bgmi_fill.py \
+	design/bgmi.sizes.tcl tool/sizes.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/bgmi_tile.tcl </dev/null >build/layout/bgmi_tile.log 2>&1
+	@if grep -q "^Error" build/layout/bgmi_tile.log || [ ! -s $@ ]; then \
+		tail -20 build/layout/bgmi_tile.log; echo "layout: $@ was not written"; rm -f $@; exit 1; fi
+	$(MAGIC) layout/bgmi_fill.tcl </dev/null >build/layout/bgmi_tile_fill.log 2>&1
+	@if grep -q "^Error" build/layout/bgmi_tile_fill.log || [ ! -s build/layout/bgmi_tile_fill.gds ]; then \
+		tail -20 build/layout/bgmi_tile_fill.log; echo "layout: the fill pattern was not written"; rm -f $@; exit 1; fi
+	$(PYTHON_EXE) layout/bgmi_fill.py $@ build/layout/bgmi_tile_fill.gds || { rm -f $@; exit 1; }
+
 # Write the tile's netlist and hold the hand-written ones to the sizes file
 netlists:
 	tclsh tool/tile_netlist.tcl build/netlists/bgmi_tile.spice
