@@ -74,7 +74,7 @@ These figures come from `signoff sim signoff/bgmi.toml column --corner tt,ss,ff 
 | ss, 85 C, 1.14 V | 0.0202 mV | row 2, column 7 | 0.480 mV | 0.0044 mV | row 4, column 2 | 0.496 mV | 0.455 V | 111 s |
 | ff, -40 C, 1.26 V | 0.0175 mV | row 2, column 7 | 0.482 mV | 0.0014 mV | row 4, column 4 | 0.499 mV | 0.455 V | 159 s |
 
-`signoff run signoff/bgmi.toml --only spec -j 1` on the same commit gave the same figures and judged both rows met at every corner. There the column bench took 122 s, 127 s and 168 s at tt, ss and ff. That run fails the two rows only because they still stand in `signoff/pending` with nothing failing under them.
+`signoff run signoff/bgmi.toml --only spec -j 1` on the same commit gave the same figures and judged both rows met at every corner. There the column bench took 122 s, 127 s and 168 s at tt, ss and ff. Its spec check still fails the items pending/col_xtalk and pending/col_xtalk_seq, because both rows stand in `signoff/pending` with nothing failing under them.
 
 The floor pixel reads higher when the others sit at the reset level, and the 1 nA pixel reads lower after a bright neighbour. Columns 1 to 6 agree within 0.01 uV in both figures, so the worst of them is picked by rounding. Column 0 and column 7 differ from them by at most 0.5 uV.
 
