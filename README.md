@@ -46,13 +46,13 @@ and bring the schematic (cells/bgmi_pixel.spice or cells/bgmi_rowhalf.spice) to 
 | design/bgmi.targets.tcl | what the designer sets: the specification's figures, operating values, bias currents, the threshold spread run and each device's sizing rule |
 | design/bgmi.sizes.tcl | every device of the pixel and of the row half, and the operating values, written by `tclsh tool/drs.tcl size` and read by the netlists' check and the layout scripts |
 | cells/ | hand-written schematics, one .subckt per cell; the tile's netlist is written to build/netlists by tool/tile_netlist.tcl |
-| layout/ | Magic Tcl scripts that draw the pixel and the row half with the kit's device generators, and assemble the slice and the tile from them |
+| layout/ | Magic Tcl scripts that draw the pixel and the row half with the kit's device generators and assemble the slice and the tile from them, and the tile's fill (bgmi_fill.tcl with the kit's waffle fill, bgmi_fill.py to keep the squares clear of the MIM plates and pads) |
 | tool/ | the sizing tool (package `drs`: ngspice driver, tables, equations, sizing, predicted figures and the check's decks), the sizes check and the guard-ring check |
 | signoff/ | the sign-off configuration, the locked limits, the pending list, and crossings.toml, the crossing corners for `signoff sim` |
-| benches/ | the slice's sign-off benches (slice_dc.cir, slice_ramp.cir), and rin_check.cir, which signoff/crossings.toml runs outside CI |
+| benches/ | the sign-off benches of the slice (slice_dc.cir, slice_ramp.cir) and of the tile (tile_dc.cir, tile_ramp.cir, tile_column.cir), and rin_check.cir, which signoff/crossings.toml runs outside CI |
 | benches/dev/ | development benches, not used by sign-off |
 | tests/ | the test runner, its tests, their inputs in cases/ and the planted faults in faults/ |
-| doc/ | the datasheet (rolling frame, slice figures, crossings), the design review table and the tool's benchmark |
+| doc/ | the datasheet (rolling frame, slice figures, crossings), one note for each tile bench and for the fill (tile_dc.md, tile_ramp.md, tile_column.md, tile_fill.md), the design review table and the tool's benchmark with its predicted against simulated figures |
 
 Build output goes to build/, which is never committed.
 
