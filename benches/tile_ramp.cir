@@ -160,7 +160,7 @@ CCOL5 COL_5 0 2p
 CCOL6 COL_6 0 2p
 CCOL7 COL_7 0 2p
 
-.option reltol=1e-4 vntol=1e-7 abstol=1e-14 method=gear
+.option reltol=1e-4 vntol=1e-7 abstol=1e-14 method=gear klu
 
 .control
 set num_threads=1
