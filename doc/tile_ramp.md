@@ -79,7 +79,7 @@ The figures below come from `signoff sim signoff/bgmi.toml ramp --corner tt,ss,f
 | 2 | 1.452 % | 0.174 % (pixel 60) | 0.4751 V (pixel 8) | 0.0836 uA | 490 s |
 | 3 | 1.299 % | 0.173 % (pixel 19) | 0.4810 V (pixel 34) | 0.0849 uA | 485 s |
 
-The swing has 0.095 V of margin at the corners and 0.075 V in the worst sample, ipix has 0.916 uA, and fpn22 has 0.548 % in its worst sample. The nominal tt run of the second command gave the same figures as the first to every printed digit, in 462 s.
+The swing has 0.095 V of margin at the corners and 0.075 V in the worst sample, ipix has 0.915 uA, and fpn22 has 0.548 % in its worst sample. The nominal tt run of the second command gave the same figures as the first to every printed digit, in 462 s.
 
 The tile's INL misses its limit at every corner, while the slice bench gives 0.044 %, 0.037 % and 0.058 % at tt, ss and ff. Every pixel of the tile lies between 0.143 % and 0.148 % at tt, so the excess does not come from one row or column. The likely cause is case 2 of the design review. While a pixel integrates, the other seven rows of its column are read and reset in turn, and COL steps by about the full-scale output (0.41 V) twice in each of their slots. Through the 2.1 fF to 2.8 fF between COL and INT of an unselected follower, and a CINT of about 1 pF (10 nA for 50 us over 0.495 V), each step moves INT by about 1 mV, which is 0.2 % of the swing. The 21 samples fall at different places in that 6.7 us pattern, so it shows up as nonlinearity. The estimate has not been checked on a waveform.
 
