@@ -49,6 +49,26 @@ A second set of 40 seeds (`signoff run signoff/bgmi.toml --only spec --seed 1001
 
 The same benches print the tile's figures on the slice too. At tt, ss and ff INL is 0.044 %, 0.037 % and 0.058 %, the swing 0.496 V at each corner, Rin 2.25, 2.87 and 1.88 kohm, and the bias error 0.93, 1.53 and 0.50 mV.
 
+## Tile figures
+
+The tile rows come from the tile benches on sign-off's extracted 8x8 tile without fill: benches/tile_dc.cir (commit 0040e6c, `signoff run signoff/bgmi.toml --only spec`), benches/tile_ramp.cir (commit fdfd124, `signoff sim signoff/bgmi.toml ramp --corner tt,ss,ff` and the three mismatch samples of fpn22 at tt) and benches/tile_column.cir (commit d25eb09, `signoff sim signoff/bgmi.toml column --corner tt,ss,ff`), all of 2026-12-21. A pixel is numbered 8 times its row plus its column.
+
+| row | limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| rin, worst pixel | at most 10 kohm | 2.242 kohm (row 1, column 7) | 2.863 kohm (row 4, column 1) | 1.879 kohm (row 3, column 5) |
+| bias_err, worst pixel | at most 20 mV | 0.220 mV | 0.585 mV | 0.048 mV |
+| inl, worst pixel | at most 0.1 % | 0.148 % (pixel 56), not met | 0.130 % (pixel 0), not met | 0.169 % (pixel 56), not met |
+| swing, least pixel | at least 0.4 V | 0.495 V | 0.495 V | 0.495 V |
+| ipix | at most 1 uA | 0.084 uA | 0.084 uA | 0.084 uA |
+| col_xtalk, worst pixel | at most 0.5 mV | 0.018 mV (row 2, column 7) | 0.020 mV | 0.018 mV |
+| col_xtalk_seq, worst pixel | at most 0.5 mV | 0.0026 mV | 0.0044 mV | 0.0014 mV |
+
+fpn22, the pixel FPN by equation (2.2) of "Readout Integrated Circuit for Infrared Detector Array" over the 64 pixels, is 1.11 %, 1.45 % and 1.30 % over the three mismatch samples at tt, against at most 2 %. The stretch row linearity_9998 reads the same figure as inl against 0.02 % and is not met.
+
+INL on the tile is about three times the slice's (0.044 %, 0.037 % and 0.058 %), and the row stands in signoff/pending. At tt every pixel lies between 0.143 % and 0.148 %, and the three mismatch samples give 0.162 % to 0.174 %. Its cause has not been confirmed. In the rolling frame COL moves by about 0.41 V twice in each of the other seven rows' slots, and each unselected pixel's follower couples COL into its INT through MSF's gate (2.1 fF to 2.8 fF, case 2 of the design review table). Against about 1 pF on INT, each step is about 1 mV, or 0.2 % of the swing, and the samples of INT, 2.5 us apart, land on different points of that 6.7 us pattern. The slice bench, with one pixel on its column, cannot show it. That estimate is by hand and was not checked on a waveform.
+
+The tile is filled by layout/bgmi_fill.tcl and layout/bgmi_fill.py before sign-off (doc/tile_fill.md), and its density check fails on metal2, metal3 and metal4, which the pixel covers above the kit's 60 % before any fill. The figures above were taken before the fill. The fill changes the extracted capacitance of INT by -3 % and of DIN by -13 % in Magic's extraction, which treats the fill as a screen, so the rows were not run again after the fill.
+
 ## Crossings
 
 The crossings run the slice benches outside CI, with `signoff sim signoff/crossings.toml slice_ramp --corner NAME --samples 0` (and `slice_dc` for the temperature crossings), on the extracted slice of commit 684536c of 2026-12-20. The MIM corners set the kit's resistors and capacitors both high or both low.
