@@ -34,7 +34,7 @@ First review
      - A native row-select switch leaks 40 nA to 80 nA into the column at 85 C.
      - serious
      - MSEL is a pfet_01v8 between VDD and MSF's drain, off with SELB high.
-     - Own row ``col_xtalk`` on the tile's column bench (pending ``bgmi:spec:col_xtalk``).
+     - Own row ``col_xtalk`` on the tile's column bench: 0.018 mV, 0.020 mV and 0.018 mV at tt, ss and ff after extraction, against 0.5 mV.
    * - R5
      - At the low MIM corner a 60 us window takes INT under the mirror's floor.
      - serious
@@ -44,17 +44,17 @@ First review
      - With CINT's top plate on INT the pad couples the reset step into IN, and a bench that starts in reset cannot see it.
      - serious
      - CINT's metal4 top plate is on VSS, the switched row lines run outside the plates' footprint, and the ramp bench measures the second frame.
-     - Row ``inl`` on the second frame of the tile ramp (pending ``bgmi:spec:inl``). The layout part is in ``layout/bgmi_pixel.tcl``, and sign-off's LVS holds CINT's plates to the schematic's order.
+     - Row ``inl`` on the second frame of the tile ramp, which reads 0.130 % to 0.169 % after extraction against 0.1 % and stands in the pending list (``bgmi:spec:inl``, see doc/datasheet.md for the suspected cause). The layout part is in ``layout/bgmi_pixel.tcl``, and sign-off's LVS holds CINT's plates to the schematic's order.
    * - R7
      - AOUT moves by about 0.6 V over the kit's spread and falls under the sink's window at ss and -40 C.
      - serious
      - MI in its own n-well on IN, AOUT budgeted against the output window, and a margin report from the tool.
-     - Rows ``rin`` and ``bias_err`` at every corner on the tile's dc bench, which the issue of the tile rows brings (pending ``bgmi:spec:rin``, ``bgmi:spec:bias_err``), and the margin report of ``tclsh tool/drs.tcl check``, which prints AOUT and the saturation margin of every transistor of the pixel at tt, ss and ff on the slice schematic (``doc/sizing_tool.md``). The crossings are not in that report.
+     - Rows ``rin`` and ``bias_err`` at every corner on the tile's dc bench (Rin at most 2.863 kohm, bias error at most 0.585 mV after extraction), and the margin report of ``tclsh tool/drs.tcl check``, which prints AOUT and the saturation margin of every transistor of the pixel at tt, ss and ff on the slice schematic (``doc/sizing_tool.md``). The crossings are not in that report.
    * - R8
      - Cutting MA1's length would not fail ``spec:rin``.
      - serious
      - The planted fault is aimed at ``bias_err``, after one clean and one planted run.
-     - The fault ``ma1_cut`` (pending ``plan:fault:ma1_cut``), which needs the tile's dc bench.
+     - The fault ``ma1_cut``, caught by ``bias_err`` on the tile's dc bench: 0.220 mV, 0.585 mV and 0.048 mV clean against 66.3 mV, 67.2 mV and 66.9 mV planted at tt, ss and ff.
    * - R9
      - Shortening MN4 would not fail ``spec:inl``.
      - serious
@@ -69,7 +69,7 @@ First review
      - Rin and the stretch row are below ngspice's default tolerances.
      - minor
      - reltol 1e-6 and vntol 1e-9 in the dc and ramp benches.
-     - The Rin cross-check below (``benches/rin_check.cir``, run by hand through ``signoff/crossings.toml`` and not in CI). The tile's dc bench keeps the same tolerances when the issue of the tile rows brings it.
+     - The Rin cross-check below (``benches/rin_check.cir``, run by hand through ``signoff/crossings.toml`` and not in CI). The tile's dc bench keeps the same tolerances.
    * - R12
      - .noise takes only a node voltage as its output.
      - minor
@@ -79,7 +79,7 @@ First review
      - The slice's supply row carried the column sink.
      - minor
      - The bench's column sink is on only while a pixel is selected.
-     - Row ``ipix_mc`` on the slice ramp, whose column sink is switched with EN, at most 0.166 uA over 40 samples after extraction. The tile's ramp bench keeps the switched sink when the issue of the tile rows brings it (pending ``bgmi:spec:ipix``).
+     - Row ``ipix_mc`` on the slice ramp, whose column sink is switched with EN, at most 0.166 uA over 40 samples after extraction. The tile's ramp bench keeps a sink on each column, always on because some row is selected in every slot, and gives ``ipix`` of 0.084 uA.
    * - R14
      - The tile is about 1,400 transistors, and one extracted transient takes 85 s to 140 s.
      - minor
@@ -102,9 +102,9 @@ Second review
 
 These cases were found by reading the plan and the specification. Each was run on the shortest bench that shows it, in ``benches/dev/`` with the bench-only row-half stand-in, at tt and on the commit of 2026-12-20 that added the benches.
 
-**Case 1, snapshot readout.** When all rows are reset together and read in turn, the last row is read about 14 us after the first. One selected pixel at 10 nA falls from 0.95 V to 0.421 V at 50 us and to 0.274 V at 64 us, 28 % more signal. At the low MIM corner (``ll``) INT falls through 0.25 V at 58.5 us and ends at 0.186 V at 64 us, under the mirror's floor (``snapshot.cir``, ``snapshot_mimlow.cir``). The case holds. The block is specified for a rolling frame: each row is read exactly 50 us after its own RSTB rises and is reset after it is read. The tile benches and the datasheet must use this timing and check COL at each row's read instant. The tile is drawn, but its benches are not written yet, so the rule stands as ``plan:case:rolling_frame`` in the pending list until the issue of the tile rows brings them.
+**Case 1, snapshot readout.** When all rows are reset together and read in turn, the last row is read about 14 us after the first. One selected pixel at 10 nA falls from 0.95 V to 0.421 V at 50 us and to 0.274 V at 64 us, 28 % more signal. At the low MIM corner (``ll``) INT falls through 0.25 V at 58.5 us and ends at 0.186 V at 64 us, under the mirror's floor (``snapshot.cir``, ``snapshot_mimlow.cir``). The case holds. The block is specified for a rolling frame: each row is read exactly 50 us after its own RSTB rises and is reset after it is read. The tile benches and the datasheet must use this timing and check COL at each row's read instant. The tile's ramp bench runs this rolling frame for two frames and reads COL at each row's read instant, and the column bench runs the same slots.
 
-**Case 2, column crosstalk through an unselected follower.** MSF's gate couples COL to INT by 2.1 fF to 2.8 fF while the pixel is unselected. A 1 nA pixel whose reset ends while a bright neighbour holds COL near 0.3 V reads 1.27 mV higher, 2 us after its own select edge, than the same pixel after a dark neighbour (``xtalk_bright.cir`` against ``xtalk_dark.cir``). That is more than twice the 0.5 mV limit of ``col_xtalk``. The case holds. The own row ``col_xtalk_seq`` holds the tile's column bench to 0.5 mV for a 1 nA pixel read after a 10 nA and after a dark neighbour. The fix belongs to the readout sequence: RSTB is released only while that row is selected and COL has settled, so that the level COL moves from is the pixel's own. The tile's column bench is not written yet, and the issue of the tile rows brings it (pending ``bgmi:spec:col_xtalk_seq``).
+**Case 2, column crosstalk through an unselected follower.** MSF's gate couples COL to INT by 2.1 fF to 2.8 fF while the pixel is unselected. A 1 nA pixel whose reset ends while a bright neighbour holds COL near 0.3 V reads 1.27 mV higher, 2 us after its own select edge, than the same pixel after a dark neighbour (``xtalk_bright.cir`` against ``xtalk_dark.cir``). That is more than twice the 0.5 mV limit of ``col_xtalk``. The case holds. The own row ``col_xtalk_seq`` holds the tile's column bench to 0.5 mV for a 1 nA pixel read after a 10 nA and after a dark neighbour. The fix belongs to the readout sequence: RSTB is released only while that row is selected and COL has settled, so that the level COL moves from is the pixel's own. The tile's column bench holds it to 0.0026 mV, 0.0044 mV and 0.0014 mV at tt, ss and ff, and the same deck with the release moved into the neighbour's slot reads 0.960 mV.
 
 **Case 3, MIM corners on a bench that CINT cannot affect.** At the low MIM corner the swing over 50 us is about 0.6 V and COL ends at 0.307 V with the pixel selected, 0.16 V above the sink's 0.15 V (``snapshot_mimlow.cir``). That still meets the rows, but the dc bench that the plan's crossings run cannot show it. The MIM high and low crossings must run the slice ramp with the pixel selected and check ``swing``, ``inl`` and ``col_inl`` against their limits; the temperature crossings keep the dc bench. The slice ramp now runs at the MIM high and low corners with the pixel selected through its third window, and ``doc/datasheet.md`` gives the figures.
 
@@ -131,7 +131,7 @@ The drawn tile of commit 63bacd0 was run after extraction on benches outside the
      - 14.1 fF between CINT's metal3 bottom plate and the mirror gate DIN. The reset edge kicks DIN, which settles for about 5 us inside the window, and INL is 0.46 % to 0.61 %.
      - serious
      - A metal2 sheet on VSS lies between CINT's metal3 plate and the mirror, whose gates, stack joints and DIN wiring run on li and metal1 below it. The extracted coupling from INT to DIN fell from 14.07 fF to 0.007 fF, and to every inner node of the stacks to under 0.005 fF. The sheet adds about 45 fF to INT, so CINT was cut from 23 x 21 um to 23 x 20 um to keep the swing centred between the MIM corners.
-     - Rows ``inl_mc`` (at most 0.049 %) and ``col_inl`` (at most 0.051 %) on the extracted slice, and ``inl`` on the tile (pending ``bgmi:spec:inl``).
+     - Rows ``inl_mc`` (at most 0.049 %) and ``col_inl`` (at most 0.051 %) on the extracted slice, and ``inl`` on the tile, which is not met (pending ``bgmi:spec:inl``).
    * - R17
      - The detector bias error has a sigma of 9.4 mV over 40 samples and a worst sample of -35 mV, against 20 mV.
      - serious
