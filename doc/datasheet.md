@@ -65,7 +65,7 @@ The tile rows come from the tile benches on sign-off's extracted 8x8 tile withou
 
 fpn22, the pixel FPN by equation (2.2) of "Readout Integrated Circuit for Infrared Detector Array" over the 64 pixels, is 1.11 %, 1.45 % and 1.30 % over the three mismatch samples at tt, against at most 2 %. The stretch row linearity_9998 reads the same figure as inl against 0.02 % and is not met.
 
-INL on the tile is about three times the slice's (0.044 %, 0.037 % and 0.058 %), and the row stands in signoff/pending. At tt every pixel lies between 0.143 % and 0.148 %, and the three mismatch samples give 0.162 % to 0.174 %. Its cause has not been confirmed. In the rolling frame COL moves by about 0.41 V twice in each of the other seven rows' slots, and each unselected pixel's follower couples COL into its INT through MSF's gate (2.1 fF to 2.8 fF, case 2 of the design review table). Against about 1 pF on INT, each step is about 1 mV, or 0.2 % of the swing, and the samples of INT, 2.5 us apart, land on different points of that 6.7 us pattern. The slice bench, with one pixel on its column, cannot show it. That estimate is by hand and was not checked on a waveform.
+INL on the tile is about three times the slice's (0.044 %, 0.037 % and 0.058 %), and the row stands in signoff/pending. At tt every pixel lies between 0.143 % and 0.148 %, and the three mismatch samples give 0.162 % to 0.174 %. In the rolling frame COL moves by about 0.41 V twice in each of the other seven rows' slots, and each unselected pixel's follower couples COL into its INT through MSF's gate (2.1 fF to 2.8 fF, case 2 of the design review table). Against about 1 pF on INT each step is about 1 mV, or 0.2 % of the swing, and the samples of INT, 2.5 us apart, land on different points of that 6.7 us pattern. The slice bench, with one pixel on its column, cannot show it. benches/dev/col_steps.cir runs the slice ramp with COL pulled to 0.45 V and 0.86 V in turn in each of the other rows' slots while the pixel is unselected, and INL rises from 0.044 % to 0.130 % at tt on the extracted slice (`signoff sim signoff/crossings.toml col_steps --corner tt --samples 0` on commit d60bb76 of 2026-12-21). The column steps alone account for most of the tile's INL. The read itself takes INT only at the release and at the read, when COL carries the pixel's own level, so the steps move the intermediate samples of INT more than the output. The row is defined on those samples, so it stays unmet until the pixel keeps COL away from INT, for example with a switch between MSF's source and COL or a shield between MSF's gate and source wiring.
 
 The tile is filled by layout/bgmi_fill.tcl and layout/bgmi_fill.py before sign-off (doc/tile_fill.md), and its density check fails on metal2, metal3 and metal4, which the pixel covers above the kit's 60 % before any fill. The figures above were taken before the fill. The fill changes the extracted capacitance of INT by -3 % and of DIN by -13 % in Magic's extraction, which treats the fill as a screen, so the rows were not run again after the fill.
 

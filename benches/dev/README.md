@@ -24,6 +24,7 @@ ngspice reads the .spiceinit in this folder, which selects the HSPICE compatibil
 | mrs_on.cir | ss, 1.14 V, -40 C | the conductance of the reset switch with INT within 10 mV of VRST, for the old pfet_01v8 (svt) and the pixel's switch (pix) | svt_m40, pix_m40 |
 | loop_1n.cir | tt | closed-loop peaking of the mirror output current and of the MI drain current at 1 nA | peak_out_db, peak_mi_db |
 | fvf_loop.cir | tt | loop gain of the row half's flipped voltage follower with 8 pixels at 10 nA, seen from MSINK's gate | unity_hz, phase_deg, margin_deg |
+| col_steps.cir | tt, through signoff/crossings.toml on the extracted slice | the slice ramp with COL pulled to 0.45 V and 0.86 V in turn, in each of the other seven rows' slots, while the pixel is unselected | inl_pct and the rest of slice_ramp.cir's figures |
 | varactor_cv.cir | ss | capacitance of a 5 x 1 um cap_var_lvt at 0.25 V, 0.4 V and 1.0 V, the reason CC is a MIM | c_025, c_040, c_100, share_025, share_040 |
 
 The value t_int_025 is the time, counted from the start of the run, at which INT falls through 0.25 V. When INT stays above 0.25 V up to the end of the run at 70 us, ngspice reports that measurement as failed, and the other values are still valid.
