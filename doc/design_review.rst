@@ -233,3 +233,10 @@ These were found on the slice benches and on development runs while the repairs 
 **Loop peaking moved towards its limit.** The own row ``peaking`` has no bench yet (pending ``bgmi:spec:peaking``). On a development AC run of the schematic slice at 1 nA, the peaking of the mirror output rose from 0.65 dB to about 1.0 dB with the larger MA1, the stacks and CFX, against 1.25 dB. CC was enlarged from 17 x 17 um to 19 x 19 um, which gives 0.76 dB to 0.91 dB at tt, ss and ff on the schematic, and 0.71 dB to 0.96 dB on the extracted slice. That deck is not in the project, so the row stays pending until the loop bench exists.
 
 **Rin cross-check.** The review's dc differencing gave 1.955 kohm and its .ac run 2.51 kohm at 1 mHz. On the old slice of commit 63bacd0, dc differencing, .tf and .ac from 0.1 uHz to 10 mHz all give 2.512 kohm at ngspice's default gmin, and all give 1.950 kohm with gmin at 1e-15 S. The difference is gmin and not a pole below 1 mHz: the 1 pS shunt on every node loads AOUT, whose own resistance is far higher, and so cuts the amplifier's dc gain. The first pole of Rin lies near 1 Hz. ``benches/rin_check.cir`` runs the three methods on the extracted slice at tt (``signoff sim signoff/crossings.toml rin_check --corner tt``). At the default gmin they give 2.2457, 2.2458 and 2.2458 kohm, and at 1e-15 S 1.6433, 1.6408 and 1.6408 kohm. The ``rin`` rows are judged at the default gmin, which gives the higher figure.
+
+Findings made while building the tile benches
+---------------------------------------------
+
+**The column steps reach every unselected INT.** On the tile's rolling frame INL reads 0.148 %, 0.130 % and 0.169 % at tt, ss and ff after extraction, against 0.1 %, where the slice reads 0.044 % to 0.058 %. While a pixel integrates, the other seven rows of its column are read and reset in turn, so COL steps by about 0.41 V twice in every slot, and MSF's gate couples each step into the unselected pixel's INT. The slice ramp with COL pulled to the same levels in the other rows' slots (``benches/dev/col_steps.cir``) reads 0.130 % at tt, so the steps account for most of the tile's figure. The row stays unmet (pending ``bgmi:spec:inl``) until the pixel keeps COL away from INT while it is unselected. Case 2 of the second review found the same coupling at the read instant, where the readout sequence fixed it. Inside the window no sequence can.
+
+**The pixel's upper metals are too dense for the tile's density rules.** The kit's density deck allows at most 60 % of each of li and metal1 to metal4 over the whole cell. Before any fill the tile covers 61.8 % of metal2, 61.3 % of metal3 and 83.2 % of metal4, because the pixel's metal4 VSS sheet covers 95.7 % of the pixel, and its metal2 shield and CINT's plate and row lines most of the rest (``doc/tile_fill.md``). Fill cannot lower a density, so the row stands in the pending list (``bgmi:drc:bgmi_tile/density``). The sheet shields the pad from the switched row lines and INT from the pad (R6), so thinning it needs a study of that shielding and every row run again.
