@@ -84,3 +84,7 @@ The swing has 0.095 V of margin at the corners and 0.075 V in the worst sample, 
 The tile's INL misses its limit at every corner, while the slice bench gives 0.044 %, 0.037 % and 0.058 % at tt, ss and ff. Every pixel of the tile lies between 0.143 % and 0.148 % at tt, so the excess does not come from one row or column. The likely cause is case 2 of the design review. While a pixel integrates, the other seven rows of its column are read and reset in turn, and COL steps by about the full-scale output (0.41 V) twice in each of their slots. Through the 2.1 fF to 2.8 fF between COL and INT of an unselected follower, and a CINT of about 1 pF (10 nA for 50 us over 0.495 V), each step moves INT by about 1 mV, which is 0.2 % of the swing. The 21 samples fall at different places in that 6.7 us pattern, so it shows up as nonlinearity. The estimate has not been checked on a waveform.
 
 The six runs that sign-off needs (three corners and three samples) took 2822 s of ngspice, about 47 minutes of one core on this machine with other work running, plus about a minute of extraction for each command. That is nearly twice the 25 minutes set aside for the bench in CI. The 20 ns step limit alone sets 7860 of the roughly 9200 time points of a run, and the tolerance comparison above kept it as it is.
+
+A run with the step limit raised from 20 ns to 100 ns took 4 min 5 s at tt on the extracted tile instead of about 8 minutes (`signoff sim signoff/bgmi.toml ramp --corner tt --samples 0` on a working copy of commit 7c05594 with only the `tran` line changed, 2026-12-21). INL moved from 0.1478 % to 0.1482 %, but the swing of the least pixel moved from 0.4952 V to 0.4968 V, by 1.5 mV, which is more than the loose tolerances alone cost. The bench keeps 20 ns. A larger step needs its own comparison against a tight run before it can take the place of 20 ns.
+
+The slice ramp with COL pulled to the other rows' levels in their slots (benches/dev/col_steps.cir) reads 0.130 % at tt, against 0.044 % for the slice alone, which confirms the cause above on the slice (doc/datasheet.md).
