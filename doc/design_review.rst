@@ -84,7 +84,7 @@ First review
      - The tile is about 1,400 transistors, and one extracted transient takes 85 s to 140 s.
      - minor
      - The CI budget was recomputed and tile benches are kept to the rows that need the whole tile.
-     - The CI time on two cores, measured at each issue that adds a bench. With the four cells drawn and no bench yet, ``.ci/run`` took 119 s on two cores (commit 333defa).
+     - The CI time on two cores, measured at each issue that adds a bench. With the four cells drawn and no bench yet, ``.ci/run`` took 119 s on two cores (commit 333defa). With the slice and tile benches, the fill and the four faults it took 48 min 39 s (commit 3ab7f79).
 
 Findings made while drawing the pixel
 -------------------------------------

@@ -14,7 +14,7 @@ which draws every layout from its script, holds the netlists to the sizes file a
 
     make check
 
-which writes the gm/ID tables, runs the unit tests, holds the sizes file to what the sizing tool writes, builds everything from source, checks the guard ring of every pixel, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`. On two cores (`taskset -c 0,1`) `.ci/run` took 543 s on commit 4bf2f0e of 2026-12-20, with an empty HOME on a clean clone. The full gm/ID tables took 245 s of it. Sign-off's own report of that run gives 176 s for the specification rows, most of it in the slice benches (3 corners and 40 mismatch samples each for slice_dc and slice_ramp), 59 s each for LVS and extraction, 44 s for the faults and 30 s for DRC. At the review of commit 63bacd0, before the tables were part of CI, `make signoff` took 104 s and `make check` 179 s on two cores.
+which writes the gm/ID tables, runs the unit tests, holds the sizes file to what the sizing tool writes, builds everything from source, checks the guard ring of every pixel, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`. On two cores (`taskset -c 0,1`) `.ci/run` took 48 min 39 s on commit 3ab7f79 of 2026-12-21, with an empty HOME on a clean clone, against the limit of 60 minutes. The full gm/ID tables took about 4.5 minutes of it. Sign-off's own report of that run gives 2,114 s for the specification rows, most of it in the tile ramp (three corners and three mismatch samples of about 8 minutes of one core each), 536 s for DRC with the tile's density rules, 285 s for the four faults and 50 s each for LVS and extraction. The margin to 60 minutes is thin, and the tile ramp is where time can be won.
 
 Sign-off writes its results to build/signoff/bgmi/report.json (the verdict, every figure and every check with its items), and `signoff run` prints the specification table with each row's figure, limit and state. Each run empties that folder first. `signoff run` compares signoff/bgmi.limits.toml with the locked copy of the specification only where that copy lies beside the project, in ../shared/lock. In a clone without it, `signoff lock` prints LOCK N/A and nothing is compared.
 
