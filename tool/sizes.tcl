@@ -31,13 +31,10 @@ proc sizes::ReadFile {path} {
     return $text
 }
 
-proc sizes::load {path} {
-    variable letters
-    variable deviceKeys
-    variable operatingKeys
+# Evaluate a Tcl data file command by command in a safe interpreter, naming
+# the failing line, and return the value of one variable
+proc sizes::EvalFile {path variable} {
     set text [ReadFile $path]
-
-    # Evaluate command by command to name the failing line
     set child [interp create -safe]
     interp limit $child command -value 1000000
     try {
@@ -59,12 +56,20 @@ proc sizes::load {path} {
         if {[string trim $command] ne ""} {
             error "$path:$start: command not complete, missing close-brace or quote"
         }
-        if {[catch {$child eval {set sizes}} sizes]} {
-            error "$path: does not set the variable sizes"
+        if {[catch {$child eval [list set $variable]} value]} {
+            error "$path: does not set the variable $variable"
         }
     } finally {
         interp delete $child
     }
+    return $value
+}
+
+proc sizes::load {path} {
+    variable letters
+    variable deviceKeys
+    variable operatingKeys
+    set sizes [EvalFile $path sizes]
 
     # Check the devices of the pixel and, where given, of the row half
     CheckDict $path sizes $sizes

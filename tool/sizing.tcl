@@ -32,39 +32,7 @@ proc drs::size::Snap {value} {
 proc drs::size::load {path} {
     variable rules
     variable groups
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set child [interp create -safe]
-    interp limit $child command -value 1000000
-    try {
-        set command ""
-        set number 0
-        foreach line [split $text \n] {
-            incr number
-            if {[string trim $command] eq ""} {
-                set start $number
-            }
-            append command $line \n
-            if {[info complete $command]} {
-                if {[catch {$child eval $command} message]} {
-                    error "$path:$start: $message"
-                }
-                set command ""
-            }
-        }
-        if {[string trim $command] ne ""} {
-            error "$path:$start: command not complete, missing close-brace or quote"
-        }
-        if {[catch {$child eval {set targets}} targets]} {
-            error "$path: does not set the variable targets"
-        }
-    } finally {
-        interp delete $child
-    }
+    set targets [sizes::EvalFile $path targets]
 
     # Check the groups, the operating values and every device's rule
     foreach key {operating pelgrom devices rowhalf} {
