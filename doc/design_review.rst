@@ -69,7 +69,7 @@ First review
      - Rin and the stretch row are below ngspice's default tolerances.
      - minor
      - reltol 1e-6 and vntol 1e-9 in the dc and ramp benches.
-     - The Rin cross-check below (``benches/rin_check.cir``, run by hand through ``signoff/crossings.toml`` and not in CI). The tile's dc bench keeps the same tolerances.
+     - The Rin cross-check below (``benches/rin_check.cir``, run with ``signoff sim signoff/crossings.toml``, outside CI). The tile's dc bench keeps the same tolerances.
    * - R12
      - .noise takes only a node voltage as its output.
      - minor
