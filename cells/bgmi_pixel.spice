@@ -1,6 +1,6 @@
 * BGMI pixel
 
-.subckt bgmi_pixel IN INT COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS
+.subckt bgmi_pixel IN INT COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS
 
 * folded cascode half of the amplifier
 XMA1 FOLD IN VZ VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=12 nf=1
@@ -37,8 +37,11 @@ XCINT VSS INT sky130_fd_pr__cap_mim_m3_1 w=23 l=20
 * reset switch, long so that it stays on when cold and leaks little when hot
 XMRS INT RSTB VRST VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=3 nf=1
 
-* native follower and its row-select switch
-XMSF SFD INT COL VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 nf=1
-XMSEL SFD SELB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+* native follower, its row-select switch in series with the source, and a
+* pull-up that holds the source at VDD while the row is not selected, so
+* that the follower is off and the steps of COL do not reach INT
+XMSF VDD INT SFS VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 nf=1
+XMSEL SFS SEL COL VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=2
+XMSPU SFS SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 
 .ends bgmi_pixel

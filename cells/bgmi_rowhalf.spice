@@ -1,6 +1,6 @@
 * BGMI row half
 
-.subckt bgmi_rowhalf VCOM IBIAS VZ VBP VCP VCN VBN VCASN VDD VSS
+.subckt bgmi_rowhalf VCOM IBIAS SELB SEL VZ VBP VCP VCN VBN VCASN VDD VSS
 
 * reference: IBIAS into an n-diode, copied onto a p-diode
 XMR0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1
@@ -45,5 +45,10 @@ XMSINK VZ FX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 nf=1
 * FX is the follower's dominant pole. Without this capacitor the loop
 * rings or oscillates at tt and ff, with 1 pixel and with 8.
 XCFX VSS FX sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* row select: SEL, the inverse of SELB, drives the row's select switches
+* and source pull-ups, so that the row keeps one active-low select input
+XMSIP SEL SELB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+XMSIN SEL SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 
 .ends bgmi_rowhalf

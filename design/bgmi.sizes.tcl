@@ -24,7 +24,8 @@ set sizes {
         MN4    {kind nfet_01v8_lvt   w 2    l 4    nf 1    series 1}
         MRS    {kind pfet_01v8_lvt   w 0.6  l 3    nf 1    series 1}
         MSF    {kind nfet_03v3_nvt   w 1    l 0.9  nf 1    series 1}
-        MSEL   {kind pfet_01v8       w 1    l 0.15 nf 1    series 1}
+        MSEL   {kind nfet_03v3_nvt   w 8    l 0.9  nf 2    series 1}
+        MSPU   {kind pfet_01v8       w 0.42 l 0.15 nf 1    series 1}
         CINT   {kind cap_mim_m3_1    w 23   l 20}
         CC     {kind cap_mim_m3_2    w 19   l 19}
     }
@@ -45,6 +46,8 @@ set sizes {
         MFX    {kind pfet_01v8_lvt   w 0.42 l 20   nf 1    series 2}
         MSINK  {kind nfet_g5v0d10v5  w 0.42 l 16   nf 1    series 1}
         CFX    {kind cap_mim_m3_1    w 10   l 10}
+        MSIP   {kind pfet_01v8       w 1    l 0.15 nf 1    series 1}
+        MSIN   {kind nfet_01v8       w 0.42 l 0.15 nf 1    series 1}
         MREP   {kind nfet_01v8_lvt   w 3    l 12   nf 2    series 1}
     }
     operating {

@@ -56,7 +56,8 @@ set targets {
         MN4   {kind nfet_01v8_lvt w 2 l 4}
         MRS   {kind pfet_01v8_lvt w 0.6 l 3}
         MSF   {kind nfet_03v3_nvt w 1 l 0.9}
-        MSEL  {kind pfet_01v8 w 1 l 0.15}
+        MSEL  {kind nfet_03v3_nvt w 8 l 0.9 nf 2}
+        MSPU  {kind pfet_01v8 w 0.42 l 0.15}
         CINT  {kind cap_mim_m3_1 w 23 l 20}
         CC    {kind cap_mim_m3_2 w 19 l 19}
     }
@@ -78,5 +79,7 @@ set targets {
         MREP  {kind nfet_01v8_lvt rule replica of MA1 nf 2}
         MSINK {kind nfet_g5v0d10v5 w 0.42 l 16}
         CFX   {kind cap_mim_m3_1 w 10 l 10}
+        MSIP  {kind pfet_01v8 w 1 l 0.15}
+        MSIN  {kind nfet_01v8 w 0.42 l 0.15}
     }
 }

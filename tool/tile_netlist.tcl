@@ -34,10 +34,10 @@ for {set first 0} {$first < [llength $ports]} {incr first 8} {
 }
 for {set row 0} {$row < $rows} {incr row} {
     set bias [lmap net {VZ VBP VCP VCN VBN VCASN} {string cat $net _$row}]
-    lappend lines "XRH$row VCOM IBIAS_$row [join $bias] VDD VSS bgmi_rowhalf"
+    lappend lines "XRH$row VCOM IBIAS_$row SELB_$row SEL_$row [join $bias] VDD VSS bgmi_rowhalf"
     for {set column 0} {$column < $columns} {incr column} {
         lappend lines "XPIX${row}_$column IN_${row}_$column INT_${row}_$column COL_$column\
-            SELB_$row RSTB_$row [join $bias] VRST VDD VSS bgmi_pixel"
+            SEL_$row RSTB_$row [join $bias] VRST VDD VSS bgmi_pixel"
     }
 }
 lappend lines ".ends bgmi_tile"
