@@ -3,10 +3,10 @@
 namespace eval drs::check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Pixel transistors whose VDS - VDSAT is reported. MRS, MSEL and MSF are
-    # left out because with the pixel out of reset and unselected they are off
-    # (MRS, MSEL) or have no drain supply (MSF), so a saturation margin means
-    # nothing for them.
+    # Pixel transistors whose VDS - VDSAT is reported. MRS, MSF, MSEL and
+    # MSPU are left out because with the pixel out of reset and unselected
+    # the first three are off and MSPU is a closed switch, so a saturation
+    # margin means nothing for them.
     variable devices {
         MI MA1 MA2A MA2B MA3 MA4 MA5A MA5B
         MN1A MN1B MN1C MN1D MN2A MN2B MN2C MN2D MN3 MN4

@@ -16,17 +16,17 @@ IBIAS VDD IBIAS 10n
 VSELB SELB 0 {vsup}
 VRSTB RSTB 0 {vsup}
 RCOL COL 0 1G
-X1 VCOM IBIAS VZ VBP VCP VCN VBN VCASN VDD VSS bgmi_rowhalf
+X1 VCOM IBIAS SELB SEL VZ VBP VCP VCN VBN VCASN VDD VSS bgmi_rowhalf
 
 * Eight pixels at 10 nA with INT held mid-window
-XP0 IN0 INT0 COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
-XP1 IN1 INT1 COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
-XP2 IN2 INT2 COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
-XP3 IN3 INT3 COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
-XP4 IN4 INT4 COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
-XP5 IN5 INT5 COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
-XP6 IN6 INT6 COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
-XP7 IN7 INT7 COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+XP0 IN0 INT0 COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+XP1 IN1 INT1 COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+XP2 IN2 INT2 COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+XP3 IN3 INT3 COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+XP4 IN4 INT4 COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+XP5 IN5 INT5 COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+XP6 IN6 INT6 COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+XP7 IN7 INT7 COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
 IDET0 VDET IN0 10n
 IDET1 VDET IN1 10n
 IDET2 VDET IN2 10n

@@ -20,11 +20,11 @@ RDET VDET IN 1G
 CDET VDET IN 0.5p
 
 * Hold INT mid-window with reset and select off
-VSELB SELB 0 {vsup}
+VSEL SEL 0 0
 VRSTB RSTB 0 {vsup}
 VINT INT 0 0.7
 RCOL COL 0 1G
-X1 IN INT COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+X1 IN INT COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
 
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 .nodeset v(x1.aout)=0.5 v(in)=0.8 v(x1.din)=0.5

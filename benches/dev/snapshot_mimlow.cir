@@ -21,9 +21,9 @@ RDET VDET IN 1G
 CDET VDET IN 0.5p
 
 * Select the pixel and release reset at 2 us
-VSELB SELB 0 0
+VSEL SEL 0 {vsup}
 VRSTB RSTB 0 pwl(0 0 2u 0 2.01u {vsup})
-X1 IN INT COL SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+X1 IN INT COL SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
 
 * Load the column
 VEN EN 0 1

@@ -24,15 +24,15 @@ RDET1 VDET IN1 1G
 CDET1 VDET IN1 0.5p
 
 * Read row 0 with INT0 held at the reset level until 52 us
-VSELB0 SELB0 0 pwl(0 0 52u 0 52.01u {vsup})
+VSEL0 SEL0 0 pwl(0 {vsup} 52u {vsup} 52.01u 0)
 VRSTB0 RSTB0 0 {vsup}
 VINT0 INT0 0 0.95
-X0 IN0 INT0 COL SELB0 RSTB0 VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+X0 IN0 INT0 COL SEL0 RSTB0 VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
 
 * Release row 1 at 2 us and select it at 52 us
-VSELB1 SELB1 0 pwl(0 {vsup} 52u {vsup} 52.01u 0)
+VSEL1 SEL1 0 pwl(0 0 52u 0 52.01u {vsup})
 VRSTB1 RSTB1 0 pwl(0 0 2u 0 2.01u {vsup})
-X1 IN1 INT1 COL SELB1 RSTB1 VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
+X1 IN1 INT1 COL SEL1 RSTB1 VZ VBP VCP VCN VBN VCASN VRST VDD VSS bgmi_pixel
 
 * Load the column
 VEN EN 0 1
