@@ -320,15 +320,71 @@ stack34 $cfx_vss_x $top_mid
 m1tom3 $cfx_vss_x $top_mid
 contact_li $cfx_vss_x $top_mid
 
+# Place the select inverter, gates facing. Take the pfet's middle from its
+# origin: the bottom gate contact puts the diffusion 0.36 um above sdmid.
+set x_si 9.3
+set y_sin 8.6
+set y_sip 10.6
+mos MSIN $x_si $y_sin
+mos MSIP $x_si $y_sip {topc 0 botc 1}
+set sin_mid [sdmid MSIN $y_sin]
+set sip_mid [expr {$y_sip + 0.18}]
+set si_source [sd MSIN left $x_si]
+set si_drain [sd MSIN right $x_si]
+
+# Join the gates
+set selb_x 8.2
+set gate_y 9.45
+vline m1 $x_si [expr {[gatey MSIN $y_sin] - 0.115}] [expr {$y_sip - 0.525}] 0.29
+hline m1 $gate_y $selb_x $x_si 0.23
+
+# Extend the well up into the row's well
+rect nwell 7.8 [expr {$y_sip - 0.82}] 10.1 13.45
+
+# Tap the well and the substrate beside the sources
+set x_tap 8.35
+foreach {y layer cut} [list $sip_mid nsd nsc $sin_mid psd psc] {
+    rect $layer [expr {$x_tap - 0.25}] [expr {$y - 0.25}] [expr {$x_tap + 0.25}] [expr {$y + 0.25}]
+    square $cut $x_tap $y 0.17
+    hline li $y [expr {$x_tap - 0.165}] $si_source 0.17
+    contact_li $x_tap $y
+}
+
+# Feed VDD and VSS from the straps
+strap12 $vdd_x $sip_mid
+hline m1 $sip_mid $vdd_x $si_source 0.3
+set vss_x [dict get $strap VSS]
+strap12 $vss_x $sin_mid
+hline m1 $sin_mid $vss_x $si_source 0.3
+
+# Cut the SELB line: SELB comes in from the left edge, SEL leaves to the right
+set sel_y [dict get $track SELB]
+box [expr {$selb_x + 0.48}]um [expr {$sel_y - 0.2}]um [expr {$si_drain - 0.48}]um [expr {$sel_y + 0.2}]um
+erase m3
+
+# Drop SELB to the gates
+stack12 $selb_x $gate_y
+vline m2 $selb_x $sel_y $gate_y 0.3
+stack23 $selb_x $sel_y
+
+# Join the drains and drop SEL
+stack12 $si_drain $sin_mid
+stack12 $si_drain $sip_mid
+vline m2 $si_drain $sel_y $sip_mid 0.3
+stack23 $si_drain $sel_y
+puts "bgmi_rowhalf: select inverter placed"
+
 # Label the ports
 pin VCOM m2 1.45 14.0 1.75 15.0 1
 pin IBIAS m3 0 7.8 0.5 8.2 2
-set index 3
+pin SELB m3 0 [expr {$sel_y - 0.15}] 0.5 [expr {$sel_y + 0.15}] 3
+pin SEL m3 36.0 [expr {$sel_y - 0.15}] 37.0 [expr {$sel_y + 0.15}] 4
+set index 5
 foreach net {VZ VBP VCP VCN VBN VCASN VDD} {
     set y [dict get $track $net]
     pin $net m3 36.0 [expr {$y - 0.15}] 37.0 [expr {$y + 0.15}] $index
     incr index
 }
-pin VSS m2 0.8 14.0 1.1 15.0 10
+pin VSS m2 0.8 14.0 1.1 15.0 12
 
 draw_finish

@@ -96,7 +96,7 @@ The reader holds a table to the grid named in its first line: it fails on an unk
 | cell | contents | size |
 | --- | --- | --- |
 | bgmi_pixel | one pixel with its bump pad and its guard ring | 30 x 30 um |
-| bgmi_rowhalf | the replica of MA1 and the flipped voltage follower that make VZ, and the bias branch that makes VBP, VCP, VCN, VBN and VCASN from IBIAS | 40 x 30 um |
+| bgmi_rowhalf | the replica of MA1 and the flipped voltage follower that make VZ, the bias branch that makes VBP, VCP, VCN, VBN and VCASN from IBIAS, and the inverter that makes the row's SEL from SELB | 40 x 30 um |
 | bgmi_slice | one row half and one pixel, wired as in the tile, the cell of the mismatch rows | 70 x 30 um |
 | bgmi_tile | 8 row halves on the left, each driving a row of 8 pixels | 280 x 240 um |
 
