@@ -64,7 +64,7 @@ namespace eval ::sizes::tests {
         set sizes [design]
         list [dict size [dict get $sizes devices]] \
             [dict get $sizes operating vcom] [dict get $sizes operating window_us]
-    } -result {15 0.80 50}
+    } -result {16 0.80 50}
 
     test sizes-format-agrees {case, suffixes, comments and continuation lines are read} -body {
         compareWith tests/cases/sizes_format.spice
@@ -124,10 +124,10 @@ namespace eval ::sizes::tests {
 
     test sizes-kind-and-nf {a changed kind and finger count} -body {
         set sizes [design]
-        dict set sizes devices MSEL kind pfet_01v8_lvt
+        dict set sizes devices MSPU kind pfet_01v8_lvt
         dict set sizes devices MSF nf 2
         sizes::compare $sizes [sizes::spice_devices [path cells/bgmi_pixel.spice] bgmi_pixel]
-    } -result {{MSF: XMSF nf 1, sizes has 2} {MSEL: XMSEL is pfet_01v8, sizes has pfet_01v8_lvt}}
+    } -result {{MSF: XMSF nf 1, sizes has 2} {MSPU: XMSPU is pfet_01v8, sizes has pfet_01v8_lvt}}
 
     test sizes-multiplier {an instance with m=2 is a mismatch} -body {
         compareSome tests/cases/sizes_multiplier.spice MA1
@@ -267,7 +267,7 @@ namespace eval ::sizes::tests {
     # Run the command line
     test sizes-command-agrees {the command passes the committed views} -body {
         command [path design/bgmi.sizes.tcl] [path cells/bgmi_pixel.spice] bgmi_pixel
-    } -result {0 {sizes: 15 devices agree}}
+    } -result {0 {sizes: 16 devices agree}}
 
     test sizes-command-mismatch {the command fails on a W past the tolerance} -body {
         command [path tests/cases/sizes_base.sizes.tcl] [path tests/cases/sizes_w_past.spice] bgmi_pixel
