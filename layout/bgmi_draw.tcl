@@ -181,7 +181,7 @@ proc row_lines {width} {
     set y 0.95
     foreach net {VDD VRST RSTB SELB VCP VBP VCN VZ VBN VCASN} {
         dict set track $net $y
-        hline m3 $y 0 $width 0.33
+        hline m3 $y 0 $width 0.3
         set y [expr {$y + 0.63}]
     }
     return $track

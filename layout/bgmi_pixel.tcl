@@ -140,11 +140,24 @@ foreach {x y} [list $x_out $y_out $x_int4 $y_int4] {
 box [expr {$x_vcasn - 0.44}]um 8.15um [expr {$x_vcasn + 0.44}]um 9.67um
 erase m2
 
-# VSS sheet on metal4 over the plates and the row lines, with holes for
-# the IN and AOUT stacks
+# Open the shield left of the plate above the AOUT strap, where no node lies
+# below, keeping it under the INT stubs and MN4
+box 1.38um 14.0um 4.5um 21.9um
+erase m2
+box 1.38um 21.9um 2.9um 29.8um
+erase m2
+
+# VSS sheet on metal4 over the bump pad, the VSS pin, the AOUT strap, CINT's
+# footprint and CC's metal5 VSS strip, with holes for the IN and AOUT
+# stacks. The row lines right of the pad stay open, which keeps the layer
+# under the tile's density ceiling.
 set x_in 2.2
 set y_in 7.8
-rect m4 0.2 0 28.75 30.0
+rect m4 0.2 0.4 10.2 10.4
+rect m4 10.2 1.8 11.2 3.2
+rect m4 0.2 10.4 5.2 13.9
+rect m4 5.2 8.1 28.7 28.5
+rect m4 27.1 28.5 28.7 29.0
 foreach {x y} [list $x_in $y_in $x_out $y_out] {
     box [expr {$x - 0.99}]um [expr {$y - 0.99}]um [expr {$x + 0.99}]um [expr {$y + 0.99}]um
     erase m4
@@ -162,6 +175,7 @@ place CC cap_mim_m3_2 17.345 19.0 \
 # VSS: metal4 sheet and shield down to the ring
 set x_vss 2.2
 set y_vss 24.5
+rect m4 [expr {$x_vss - 0.3}] [expr {$y_vss - 0.4}] 5.2 [expr {$y_vss + 0.4}]
 stack34 $x_vss $y_vss
 m1tom3 $x_vss $y_vss
 contact_li $x_vss $y_vss

@@ -19,7 +19,7 @@ If either step fails, the tile's GDS is deleted, so an unfilled tile is never si
 | met2, met3, met4 | none | these layers are over the density ceiling before any fill |
 | met5 (59/28) | kit pattern | 3 um from every metal5 shape and from the capm and capm2 plates |
 
-The MIM plates and CINT's shield must see no new metal between or over them, because any added capacitance on INT changes the integration gain. No fill is drawn on met2, met3 or met4, so nothing is added between the shield and CINT's bottom plate or around either plate. Met5 fill keeps 3 um from the plate edges, which is the waffle style's own coarse spacing from metal5, so no met5 fill lies over a plate or a bump pad and the pixel's metal4 VSS sheet lies between it and the row lines. Li and met1 fill lie below the metal2 shield, which screens CINT's bottom plate. The shield has holes at the AOUT and INT via stacks and the VCASN drop, and the metal4 sheet has holes at the IN and AOUT stacks. Fill keeps 1 um from these openings, and a shield edge counts as open for its outer 0.5 um.
+The MIM plates and CINT's shield must see no new metal between or over them, because any added capacitance on INT changes the integration gain. No fill is drawn on met2, met3 or met4, so nothing is added between the shield and CINT's bottom plate or around either plate. Met5 fill keeps 3 um from the plate edges, which is the waffle style's own coarse spacing from metal5, so no met5 fill lies over a plate or a bump pad. Right of the bump pad the pixel's metal4 VSS sheet stops at CINT's footprint, so met5 fill may lie over the row lines there. It is floating and no pixel node but the row lines is near it. Li and met1 fill lie below the metal2 shield, which screens CINT's bottom plate. The shield has holes at the AOUT and INT via stacks and the VCASN drop, and the metal4 sheet has holes at the IN and AOUT stacks. Fill keeps 1 um from these openings, and a shield edge counts as open for its outer 0.5 um.
 
 ## Density rules
 
@@ -42,7 +42,15 @@ Li stays below the band because diff and poly leave little room for li fill, and
 
 ## Metal2 to metal4 over the ceiling
 
-The drawn pixel alone puts met2, met3 and met4 over the 60 % ceiling, and fill cannot lower a density. The pixel's metal4 VSS sheet covers 95.7 % of the pixel, the metal2 shield 71 % and CINT's metal3 bottom plate with the row lines 68 %. The tile therefore fails bgmi_tile/density until the pixel or the row half is redrawn. Over the tile's 67,200 um², met4 must give up 15,600 um², met2 1,200 um² and met3 880 um², which is about 244, 19 and 14 um² per pixel if the row half stays as drawn. Such a change moves metal around CINT and CC, so the slice's benches must be run again after it.
+The drawn pixel alone used to put met2, met3 and met4 over the 60 % ceiling, and fill cannot lower a density. The pixel now keeps its metal4 VSS sheet only over the bump pad, under the AOUT strap and over CINT's footprint, with a strap to the VSS drop, and leaves the row lines right of the pad open. The metal2 shield is open left of CINT's plate above the AOUT strap, where no node lies below it, and the row lines are 0.30 um wide, the metal3 minimum. The merged areas, from the pixel and the row half (64 and 8 of them in the tile), are:
+
+| layer | pixel | row half | tile, projected | tile, drawn by bgmi_fill.py |
+| --- | --- | --- | --- | --- |
+| met2 | 602.2 um² | 80.8 um² | 58.3 % | 58.2 % |
+| met3 | 601.9 um² | 251.4 um² | 60.3 % | 60.2 % |
+| met4 | 603.4 um² | 103.4 um² | 58.7 % | 58.6 % |
+
+Met3 is still over the ceiling. CINT's bottom plate, with the generator's bottom-plate contact strip beside it, is 507 um² of the pixel's met3 and the row lines are most of the rest, so the row half or CINT's contact strip must give up the last 0.3 %.
 
 ## Effect on the extracted netlist
 
