@@ -172,6 +172,19 @@ place CINT cap_mim_m3_1 17.23 18.3 \
 place CC cap_mim_m3_2 17.345 19.0 \
     [list w [dim CC w] l [dim CC l] ccov -74]
 
+# Drop CINT's bottom-plate contact strip on the right. INT reaches the plate
+# on metal3 from the left, and the strip alone would hold the tile's metal3
+# over its density ceiling.
+set plate_right [expr {17.23 + [dim CINT w] / 2.0 - 0.23 + 0.2}]
+select cell CINT
+flatten -doinplace CINT
+select clear
+box ${plate_right}um 7.9um 29.8um 28.7um
+erase m3
+erase via3
+box 28.8um 7.9um 29.8um 28.7um
+erase m4
+
 # VSS: metal4 sheet and shield down to the ring
 set x_vss 2.2
 set y_vss 24.5
