@@ -179,7 +179,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
 proc row_lines {width} {
     set track {}
     set y 0.95
-    foreach net {VDD VRST RSTB SELB VCP VBP VCN VZ VBN VCASN} {
+    foreach net {VDD VRST RSTB SEL VCP VBP VCN VZ VBN VCASN} {
         dict set track $net $y
         hline m3 $y 0 $width 0.33
         set y [expr {$y + 0.63}]

@@ -8,6 +8,10 @@ proc gatey_below {name y} {
     return [expr {2.0 * $y - [gatey $name $y]}]
 }
 
+proc sdmid_below {name y} {
+    return [expr {2.0 * $y - [sdmid $name $y]}]
+}
+
 # Tie a spot of li to the metal2 shield above it
 proc shield_tap {x y} {
     contact_li $x $y
@@ -20,25 +24,25 @@ set track [row_lines 30]
 # Guard ring of p+ tap on VSS
 guard_ring 30 30
 
-# P rows in the VDD well: select and reset switches, MA3 and the MA2 stack
+# P rows in the VDD well: pull-up and reset switch, MA3 and the MA2 stack
 set y_p1 1.95
 set y_p2 3.55
-set x_sel 1.9
+set x_pu 1.66
 set x_rs 4.8
 set x_a3 6.24
 set x_a2 18.45
-mos MSEL $x_sel $y_p1
+mos MSPU $x_pu $y_p1
 mos MRS $x_rs $y_p1
 mos MA2B $x_a2 $y_p1
 mos MA3 $x_a3 $y_p2
 mos MA2A $x_a2 $y_p2
 rect nwell 1.0 0.96 28.95 2.8
-rect nwell 1.0 2.8 4.7 3.5
-rect nwell 4.7 2.8 28.95 4.1
+rect nwell 4.77 2.8 28.95 4.1
 rect nwell 21.5 4.1 28.95 5.2
 
-# Tap the well beside the reset switch and above the MA2 stack's far end
-set well_taps {3.8 3.05 27.5 4.7}
+# Tap the well between the reset switch and the MA2 stack, and above the
+# MA2 stack's far end
+set well_taps {7.4 1.77 27.5 4.7}
 foreach {x y} $well_taps {
     rect nsd [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     square nsc $x $y 0.17
@@ -49,38 +53,51 @@ foreach {x y} $well_taps {
 # Screen MA3's drain from the reset switch's gate with a VDD strip, and tap
 # RSTB at the gate's far end
 set x_rstb 6.0
-rect li 3.635 2.72 5.8 2.89
-rect li 3.635 2.72 3.965 3.135
-rect m1 3.64 2.74 5.8 2.9
+set x_screen 4.5
+set y_screen 2.805
+rect li 4.415 2.72 5.8 2.89
+rect m1 4.34 2.74 5.8 2.9
+contact_li $x_screen $y_screen
 
-# N rows: follower, MA1, MA4 and the MA5 stack
-set x_sf 2.2
-set y_sf 5.2
+# N rows: row-select switch and follower, MA1, MA4 and the MA5 stack.
+# MSEL and MSF sit 0.3 um apart so that their thick oxide and native
+# implant merge, with their gate contacts below. Their thick oxide keeps
+# 0.7 um, and their diffusion 0.825 um, from the 1.8 V wells of MSPU and
+# MA3, which sets both heights.
+set x_sel 2.55
+set y_sel 5.5
+set x_sf 4.925
+set y_sf 5.31
 set x_a1 14.6
 set y_a1 5.35
 set x_a4 6.39
 set x_a5 18.6
 set y_n1 7.1
 set y_n2 8.3
-mos MSF $x_sf $y_sf
+mos MSEL $x_sel $y_sel {topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+mos MSF $x_sf $y_sf {topc 0 botc 1 viasrc 0 viadrn 0}
 mos MA1 $x_a1 $y_a1
 mos MA4 $x_a4 $y_n1
 mos MA5A $x_a5 $y_n1
 mos MA5B $x_a5 $y_n2
 
-# Injection transistor in its own n-well, tied to IN by a tap below it.
+# Injection transistor in its own n-well, tied to IN by a tap on its left;
+# a tap below it would put its well too close to MSEL's thick oxide.
 # DIN, X1 and X2 get short contacts and stay on li: Magic's extraction does
 # not screen contacts with the metal2 shield and would couple them to CINT.
 set x_i 3.0
 set y_m 10.35
 mos MI $x_i $y_m {diffcov 20 viasrc 0}
-set y_itap 8.5
-set x_itap [sd MI left $x_i]
-rect nwell 1.9 8.05 3.97 11.67
+set x_isrc [sd MI left $x_i]
+set x_itap 1.69
+set y_itap [sdmid MI $y_m]
+rect nwell 1.26 9.74 2.1 10.6
 rect nsd [expr {$x_itap - 0.25}] [expr {$y_itap - 0.25}] [expr {$x_itap + 0.25}] [expr {$y_itap + 0.25}]
 square nsc $x_itap $y_itap 0.17
 rect li [expr {$x_itap - 0.165}] [expr {$y_itap - 0.085}] [expr {$x_itap + 0.165}] [expr {$y_itap + 0.085}]
 contact_li $x_itap $y_itap
+hline li $y_itap $x_itap $x_isrc 0.17
+hline m1 $y_itap $x_itap $x_isrc 0.23
 
 # MN3 beside MI, its gate contact below so that DIN can leave above
 set x_c 6.6
@@ -181,7 +198,7 @@ m1tom3 $x_in $y_in
 set y_ingate [expr {[gatey MA1 $y_a1] + 0.03}]
 vline m1 $x_in [expr {$y_ingate - 0.115}] $y_in 0.23
 hline m1 $y_ingate [expr {$x_in - 0.115}] [expr {[sd MA1 left $x_a1] + 0.3}] 0.23
-rect m1 [expr {$x_in - 0.16}] [expr {$y_in - 0.16}] [expr {$x_itap + 0.115}] [expr {[sdmid MI $y_m] + 0.3}]
+rect m1 [expr {$x_in - 0.16}] [expr {$y_in - 0.16}] [expr {$x_isrc + 0.115}] [expr {[sdmid MI $y_m] + 0.3}]
 
 # AOUT: MA3 and MA4 drains, MI gate, CC top plate
 set x_aout3 [sd MA3 left $x_a3]
@@ -242,26 +259,51 @@ proc int_contacts {} {
     stack23 $x_drop $y_drop
 }
 int_contacts
-set y_intgate [gatey MSF $y_sf]
-set x_intgate 2.1
+set y_intgate [gatey_below MSF $y_sf]
 set x_intrs [sd MRS left $x_rs]
 set y_intrs [expr {[sdmid MRS $y_p1] + 0.1}]
 vline m2 $x_drop $y_intgate $y_drop 0.3
-hline m2 $y_intgate [expr {$x_intgate - 0.16}] [expr {$x_drop + 0.15}] 0.3
-stack12 $x_intgate $y_intgate
+hline m2 $y_intgate [expr {$x_intrs - 0.15}] [expr {$x_drop + 0.16}] 0.32
+stack12 $x_drop $y_intgate
+hline m1 $y_intgate $x_drop $x_sf 0.23
 vline m2 $x_intrs $y_intrs $y_intgate 0.3
 stack12 $x_intrs $y_intrs
 
-# COL: follower source to the column line
+# COL: select switch's middle contact to the column line
 set col_x 0.95
+set y_col 4.8
 vline m2 $col_x 0 30 0.3
-stack12 [sd MSF left $x_sf] 5.0
-hline m2 5.0 $col_x [sd MSF left $x_sf] 0.3
+contact_li $x_sel $y_col
+hline m1 $y_col $col_x $x_sel 0.23
+stack12 $col_x $y_col
 
-# SFD: follower drain to the select switch on li
-set x_sfd [sd MSF right $x_sf]
-vline li $x_sfd 1.55 [sdmid MSF $y_sf] 0.17
-hline li 1.65 [expr {[sd MSEL right $x_sel] - 0.085}] [expr {$x_sfd + 0.085}] 0.2
+# SFS: the select switch's outer contacts joined over its top, to the
+# follower's source beside it and down to the pull-up's drain on metal2
+set x_sfs [sd MSEL left $x_sel]
+set x_sfs_right [sd MSEL right $x_sel]
+set y_sfs 4.3
+set y_sfs_top [expr {$y_sel + [finger MSEL] / 2.0 + 0.43}]
+hline li $y_sfs_top [expr {$x_sfs - 0.085}] [expr {$x_sfs_right + 0.085}] 0.17
+foreach x [list $x_sfs $x_sfs_right] {
+    vline li $x [expr {$y_sel + [finger MSEL] / 2.0}] $y_sfs_top 0.17
+}
+hline li [sdmid_below MSF $y_sf] $x_sfs_right [sd MSF left $x_sf] 0.17
+contact_li $x_sfs $y_sfs
+
+# Run SFS's metal2 right of the contacts, clear of the COL line
+set x_sfs_m2 1.42
+stack12 $x_sfs_m2 $y_sfs
+vline m2 $x_sfs_m2 [sdmid MSPU $y_p1] $y_sfs 0.3
+stack12 $x_sfs_m2 [sdmid MSPU $y_p1]
+
+# VDD: screen strip and follower drain down to the VDD line on metal2
+set y_sfd [sdmid_below MSF $y_sf]
+stack23 $x_screen [dict get $track VDD]
+vline m2 $x_screen [dict get $track VDD] $y_sfd 0.3
+stack12 $x_screen $y_screen
+stack12 $x_screen $y_sfd
+square mcon [sd MSF right $x_sf] $y_sfd 0.17
+hline m1 $y_sfd $x_screen [expr {[sd MSF right $x_sf] + 0.145}] 0.23
 
 # FOLD: MA3 source, MA2A drain and MA1 drain
 set y_fold 3.35
@@ -278,12 +320,19 @@ hline li 6.9 [sd MA4 right $x_a4] [sd MA5A left $x_a5] 0.2
 rect m1 [expr {$right_sd - 0.015}] [lindex [diffy MA5A $y_n1] 0] \
     [expr {$right_sd + 0.355}] [lindex [diffy MA5B $y_n2] 1]
 
-# Row-line taps
-m1tom3 $x_sel [dict get $track SELB]
-vline m1 $x_sel [gatey MSEL $y_p1] [dict get $track SELB] 0.23
+# Row-line taps: SEL to MSPU's gate below the track and MSEL's two gate
+# contacts above it
+set x_selgate 2.3
+set y_selgate [gatey_below MSEL $y_sel]
+m1tom3 $x_selgate [dict get $track SEL]
+hline m1 [gatey MSPU $y_p1] $x_pu $x_selgate 0.23
+vline m1 $x_selgate [gatey MSPU $y_p1] $y_selgate 0.23
+hline li $y_selgate [expr {[sd MSEL left $x_sel] + 0.145}] [expr {[sd MSEL right $x_sel] - 0.145}] 0.17
+square mcon $x_selgate $y_selgate 0.17
+square m1 $x_selgate $y_selgate 0.32
 m1tom3 $x_rstb [dict get $track RSTB]
 m1tom3 [sd MRS right $x_rs] [dict get $track VRST]
-foreach {device x} [list MSEL [sd MSEL left $x_sel] MA2B [sd MA2B left $x_a2]] {
+foreach {device x} [list MSPU [sd MSPU right $x_pu] MA2B [sd MA2B left $x_a2]] {
     vline m1 $x [dict get $track VDD] [sdmid $device $y_p1] 0.23
     m1tom3 $x [dict get $track VDD]
 }
@@ -311,7 +360,7 @@ pin IN m5 4.0 4.0 5.0 5.0 1
 pin INT m3 4.0 22.8 4.3 23.3 2
 pin COL m2 0.8 14.0 1.1 15.0 3
 set index 4
-foreach net {SELB RSTB VZ VBP VCP VCN VBN VCASN VRST VDD} {
+foreach net {SEL RSTB VZ VBP VCP VCN VBN VCASN VRST VDD} {
     set y [dict get $track $net]
     pin $net m3 27.0 [expr {$y - 0.15}] 28.0 [expr {$y + 0.15}] $index
     incr index
