@@ -358,7 +358,7 @@ strap12 $vss_x $sin_mid
 hline m1 $sin_mid $vss_x $si_source 0.3
 
 # Cut the SELB line: SELB comes in from the left edge, SEL leaves to the right
-set sel_y [dict get $track SELB]
+set sel_y [dict get $track SEL]
 box [expr {$selb_x + 0.48}]um [expr {$sel_y - 0.2}]um [expr {$si_drain - 0.48}]um [expr {$sel_y + 0.2}]um
 erase m3
 
