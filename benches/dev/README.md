@@ -21,6 +21,7 @@ ngspice reads the .spiceinit in this folder, which selects the HSPICE compatibil
 | xtalk_bright.cir | tt | INT1 of a 1 nA pixel 2 us after its select edge, after row 0 was read with INT0 held at 0.364 V | int1_54, col_54 |
 | xtalk_dark.cir | tt | the same with INT0 held at 0.95 V | int1_54, col_54 |
 | mrs_leak.cir | ff, 1.14 V, 85 C and 27 C | the largest leakage of the reset switch into INT while INT is swept from 0.95 V to 0.45 V, for pfet_01v8_lvt (lvt) and pfet_01v8 (svt) of 0.42 / 0.5 um and for the pixel's switch, a pfet_01v8_lvt of 0.6 / 3 um (pix) | lvt_85, svt_85, pix_85, lvt_27, svt_27 |
+| msel_leak.cir | ss, 1.14 V, 85 C and 27 C | the current that one unselected pixel drives into COL through its pull-up MSPU and its off select switch MSEL, with COL at 0.2 V, 0.3 V and 0.35 V | leak_020_85, leak_030_85, leak_035_85, leak_020_27, leak_030_27, leak_035_27 |
 | mrs_on.cir | ss, 1.14 V, -40 C | the conductance of the reset switch with INT within 10 mV of VRST, for the old pfet_01v8 (svt) and the pixel's switch (pix) | svt_m40, pix_m40 |
 | loop_1n.cir | tt | closed-loop peaking of the mirror output current and of the MI drain current at 1 nA | peak_out_db, peak_mi_db |
 | fvf_loop.cir | tt | loop gain of the row half's flipped voltage follower with 8 pixels at 10 nA, seen from MSINK's gate | unity_hz, phase_deg, margin_deg |
@@ -31,7 +32,7 @@ The value t_int_025 is the time, counted from the start of the run, at which INT
 
 The crosstalk is int1_54 of xtalk_bright.cir minus int1_54 of xtalk_dark.cir.
 
-mrs_leak.cir lowers gmin to 1e-15 S, because the default 1 pS shunt would pass more current than the standard-threshold switch leaks.
+mrs_leak.cir and msel_leak.cir lower gmin to 1e-15 S, because the default 1 pS shunt would pass more current than the switches leak.
 
 ngspice gives no small-signal current for a transistor inside a subcircuit, so loop_1n.cir first copies the pixel to build/benches/loop_pixel.spice with a 0 V source (VMI) in series with the MI drain, and then loads the circuit from loop_1n.spice. The copy is made again on every run and follows the schematic. If the MI line of the schematic no longer starts with `XMI DIN`, peak_mi_db is reported as failed.
 
