@@ -1,6 +1,6 @@
 # davreadoutsizer
 
-davreadoutsizer sizes the readout pixels of infrared focal-plane arrays on SKY130 at a 1.2 V supply. Its first block is an improved buffered gate-modulation input (BGMI) pixel, drawn as an 8x8 tile. The pixel holds a split folded-cascode amplifier that keeps the detector input at VCOM, a PMOS injection transistor in its own n-well, a high-swing cascode mirror of long series stacks, a 1 pF MIM integrator under the bump pad, and a native source follower onto the column.
+davreadoutsizer sizes the readout pixels of infrared focal-plane arrays on SKY130 at a 1.2 V supply. Its first block is an improved buffered gate-modulation input (BGMI) pixel, drawn as an 8x8 tile. The pixel holds a split folded-cascode amplifier that keeps the detector input at VCOM, a PMOS injection transistor in its own n-well, a high-swing cascode mirror of long series stacks, a 1 pF MIM integrator under the bump pad, and a native source follower that a native row-select switch joins to the column.
 
 The tile is not signed off yet. Sign-off's verdict is SIGNOFF OPEN: every check that ran and failed, and every row, cell and fault of the specification that is not built yet, stands in signoff/pending with its reason. Only SIGNOFF PASS, with an empty pending list, is signed off, and nothing may be released before that.
 
@@ -113,9 +113,12 @@ The row half is sized for the tile's 8 pixels. The follower's sink carries about
 | IN | detector input, on the met5 bump pad |
 | INT | integrator node, brought out so that a bench can hold it |
 | COL | column line |
-| SELB, RSTB | row select and reset, both active low |
+| SEL | row select, active high, made from SELB by the row half |
+| RSTB | reset, active low |
 | VZ, VBP, VCP, VCN, VBN, VCASN | row lines from the row half |
 | VRST | reset level |
 | VDD, VSS | supplies |
 
-The layout is 30 x 30 um. The row lines run across the bottom of the cell on metal3, outside the footprint of the MIM plates, so that the switched lines RSTB and SELB never pass under a plate. CINT (cap_mim_m3_1, 23 x 20 um) has its bottom plate on INT and its metal4 top plate on VSS, which shields INT from the pad. The compensation capacitor CC (cap_mim_m3_2, 19 x 19 um) is stacked above it, with its metal4 bottom plate on VSS and its metal5 top plate on AOUT. A metal2 sheet on VSS under CINT's bottom plate screens INT from the mirror's gate line DIN and from the inner nodes of the mirror's stacks, which stay on li below it. A closed ring of p+ tap on VSS surrounds all devices. It is inset 0.315 um from the cell edge so that the implants of two abutted pixels keep their spacing, and its li runs out to the cell's edges so that abutted cells share VSS on metal.
+The follower MSF has its drain on VDD. The row-select switch MSEL, a native nfet_03v3_nvt of 8 / 0.9 um, joins its source to COL while SEL is high. While the row is unselected, MSPU, a small pfet_01v8, holds MSF's source at VDD, so that MSF is off and the steps of COL, as the other rows of the column are read and reset, do not reach INT through MSF's gate. Note that an unselected pixel still passes a leakage current from VDD into COL through MSPU and the off switch. It does not depend on the pixel's own signal, and it rises steeply as COL falls: at ss and 85 C one pixel passes 0.19 nA at COL = 0.35 V and 34 nA at 0.2 V (benches/dev/msel_leak.cir).
+
+The layout is 30 x 30 um. The row lines run across the bottom of the cell on metal3, outside the footprint of the MIM plates, so that the switched lines RSTB and SEL never pass under a plate. CINT (cap_mim_m3_1, 23 x 20 um) has its bottom plate on INT and its metal4 top plate on VSS, which shields INT from the pad. The compensation capacitor CC (cap_mim_m3_2, 19 x 19 um) is stacked above it, with its metal4 bottom plate on VSS and its metal5 top plate on AOUT. A metal2 sheet on VSS under CINT's bottom plate screens INT from the mirror's gate line DIN and from the inner nodes of the mirror's stacks, which stay on li below it. A metal4 sheet on VSS covers the pad, the stacks of IN and AOUT and the plates, and stops short of the row lines right of the pad, so that the tile meets the kit's density ceiling of 60 % on metal2 to metal4 (doc/tile_fill.md). CINT is drawn by the kit's generator and then cut back to its plate, because INT reaches the bottom plate on metal3 from the left and the generator's contact strip on the right would hold metal3 over that ceiling. A closed ring of p+ tap on VSS surrounds all devices. It is inset 0.315 um from the cell edge so that the implants of two abutted pixels keep their spacing, and its li runs out to the cell's edges so that abutted cells share VSS on metal.
