@@ -29,12 +29,12 @@ First review
      - The native follower at L = 0.5 um is in triode for the top 13 % of the ramp at ss.
      - serious
      - MSF at L = 0.9 um and VRST = 0.95 V.
-     - Own row ``col_inl`` at every corner on the slice ramp, at most 0.051 % after extraction.
+     - Own row ``col_inl`` at every corner on the slice ramp, at most 0.046 % after extraction (commit ec0c654).
    * - R4
      - A native row-select switch leaks 40 nA to 80 nA into the column at 85 C.
      - serious
-     - MSEL is a pfet_01v8 between VDD and MSF's drain, off with SELB high.
-     - Own row ``col_xtalk`` on the tile's column bench: 0.018 mV, 0.020 mV and 0.018 mV at tt, ss and ff after extraction, against 0.5 mV.
+     - MSEL was first a pfet_01v8 between VDD and MSF's drain. Since the tile benches it is a native switch again (nfet_03v3_nvt, 8 / 0.9 um, on SEL) between MSF's source and COL, and MSPU holds MSF's source at VDD while the row is unselected, see the tile findings below. The switch's leakage depends on COL alone: one unselected pixel passes 0.19 nA at COL = 0.35 V and 1.1 nA at 0.3 V at ss, 85 C and 1.14 V, and 34 nA at 0.2 V, below the rated range (``benches/dev/msel_leak.cir``).
+     - Own row ``col_xtalk`` on the tile's column bench: 0.0010 mV, 0.0011 mV and 0.0009 mV at tt, ss and ff after extraction (commit ec0c654), against 0.5 mV.
    * - R5
      - At the low MIM corner a 60 us window takes INT under the mirror's floor.
      - serious
@@ -44,7 +44,7 @@ First review
      - With CINT's top plate on INT the pad couples the reset step into IN, and a bench that starts in reset cannot see it.
      - serious
      - CINT's metal4 top plate is on VSS, the switched row lines run outside the plates' footprint, and the ramp bench measures the second frame.
-     - Row ``inl`` on the second frame of the tile ramp, which reads 0.130 % to 0.169 % after extraction against 0.1 % and stands in the pending list (``bgmi:spec:inl``, see doc/datasheet.md for the suspected cause). The layout part is in ``layout/bgmi_pixel.tcl``, and sign-off's LVS holds CINT's plates to the schematic's order.
+     - Row ``inl`` on the second frame of the tile ramp: 0.061 %, 0.046 % and 0.078 % at tt, ss and ff after extraction (commit ec0c654), against 0.1 %. The layout part is in ``layout/bgmi_pixel.tcl``, and sign-off's LVS holds CINT's plates to the schematic's order.
    * - R7
      - AOUT moves by about 0.6 V over the kit's spread and falls under the sink's window at ss and -40 C.
      - serious
@@ -104,7 +104,7 @@ These cases were found by reading the plan and the specification. Each was run o
 
 **Case 1, snapshot readout.** When all rows are reset together and read in turn, the last row is read about 14 us after the first. One selected pixel at 10 nA falls from 0.95 V to 0.421 V at 50 us and to 0.274 V at 64 us, 28 % more signal. At the low MIM corner (``ll``) INT falls through 0.25 V at 58.5 us and ends at 0.186 V at 64 us, under the mirror's floor (``snapshot.cir``, ``snapshot_mimlow.cir``). The case holds. The block is specified for a rolling frame: each row is read exactly 50 us after its own RSTB rises and is reset after it is read. The tile benches and the datasheet must use this timing and check COL at each row's read instant. The tile's ramp bench runs this rolling frame for two frames and reads COL at each row's read instant, and the column bench runs the same slots.
 
-**Case 2, column crosstalk through an unselected follower.** MSF's gate couples COL to INT by 2.1 fF to 2.8 fF while the pixel is unselected. A 1 nA pixel whose reset ends while a bright neighbour holds COL near 0.3 V reads 1.27 mV higher, 2 us after its own select edge, than the same pixel after a dark neighbour (``xtalk_bright.cir`` against ``xtalk_dark.cir``). That is more than twice the 0.5 mV limit of ``col_xtalk``. The case holds. The own row ``col_xtalk_seq`` holds the tile's column bench to 0.5 mV for a 1 nA pixel read after a 10 nA and after a dark neighbour. The fix belongs to the readout sequence: RSTB is released only while that row is selected and COL has settled, so that the level COL moves from is the pixel's own. The tile's column bench holds it to 0.0026 mV, 0.0044 mV and 0.0014 mV at tt, ss and ff, and the same deck with the release moved into the neighbour's slot reads 0.960 mV.
+**Case 2, column crosstalk through an unselected follower.** MSF's gate couples COL to INT by 2.1 fF to 2.8 fF while the pixel is unselected. A 1 nA pixel whose reset ends while a bright neighbour holds COL near 0.3 V reads 1.27 mV higher, 2 us after its own select edge, than the same pixel after a dark neighbour (``xtalk_bright.cir`` against ``xtalk_dark.cir``). That is more than twice the 0.5 mV limit of ``col_xtalk``. The case holds. The own row ``col_xtalk_seq`` holds the tile's column bench to 0.5 mV for a 1 nA pixel read after a 10 nA and after a dark neighbour. The fix belongs to the readout sequence: RSTB is released only while that row is selected and COL has settled, so that the level COL moves from is the pixel's own. With the pixel of that time the tile's column bench read 0.0026 mV, 0.0044 mV and 0.0014 mV at tt, ss and ff, and the same deck with the release moved into the neighbour's slot read 0.960 mV. Since the tile benches the pixel itself keeps COL away from INT while it is unselected (see the tile findings below): the two development decks now give the same INT1 to within 0.1 uV on the schematic, and the column bench reads 0.0013 mV, 0.0010 mV and 0.0028 mV after extraction (commit ec0c654). The readout sequence is kept.
 
 **Case 3, MIM corners on a bench that CINT cannot affect.** At the low MIM corner the swing over 50 us is about 0.6 V and COL ends at 0.307 V with the pixel selected, 0.16 V above the sink's 0.15 V (``snapshot_mimlow.cir``). That still meets the rows, but the dc bench that the plan's crossings run cannot show it. The MIM high and low crossings must run the slice ramp with the pixel selected and check ``swing``, ``inl`` and ``col_inl`` against their limits; the temperature crossings keep the dc bench. The slice ramp now runs at the MIM high and low corners with the pixel selected through its third window, and ``doc/datasheet.md`` gives the figures.
 
@@ -131,7 +131,7 @@ The drawn tile of commit 63bacd0 was run after extraction on benches outside the
      - 14.1 fF between CINT's metal3 bottom plate and the mirror gate DIN. The reset edge kicks DIN, which settles for about 5 us inside the window, and INL is 0.46 % to 0.61 %.
      - serious
      - A metal2 sheet on VSS lies between CINT's metal3 plate and the mirror, whose gates, stack joints and DIN wiring run on li and metal1 below it. The extracted coupling from INT to DIN fell from 14.07 fF to 0.007 fF, and to every inner node of the stacks to under 0.005 fF. The sheet adds about 45 fF to INT, so CINT was cut from 23 x 21 um to 23 x 20 um to keep the swing centred between the MIM corners.
-     - Rows ``inl_mc`` (at most 0.049 %) and ``col_inl`` (at most 0.051 %) on the extracted slice, and ``inl`` on the tile, which is not met (pending ``bgmi:spec:inl``).
+     - Rows ``inl_mc`` (at most 0.056 %) and ``col_inl`` (at most 0.046 %) on the extracted slice, and ``inl`` on the tile (at most 0.078 %), all on commit ec0c654.
    * - R17
      - The detector bias error has a sigma of 9.4 mV over 40 samples and a worst sample of -35 mV, against 20 mV.
      - serious
@@ -237,6 +237,12 @@ These were found on the slice benches and on development runs while the repairs 
 Findings made while building the tile benches
 ---------------------------------------------
 
-**The column steps reach every unselected INT.** On the tile's rolling frame INL reads 0.148 %, 0.130 % and 0.169 % at tt, ss and ff after extraction, against 0.1 %, where the slice reads 0.044 % to 0.058 %. While a pixel integrates, the other seven rows of its column are read and reset in turn, so COL steps by about 0.41 V twice in every slot, and MSF's gate couples each step into the unselected pixel's INT. The slice ramp with COL pulled to the same levels in the other rows' slots (``benches/dev/col_steps.cir``) reads 0.130 % at tt, so the steps account for most of the tile's figure. The row stays unmet (pending ``bgmi:spec:inl``) until the pixel keeps COL away from INT while it is unselected. Case 2 of the second review found the same coupling at the read instant, where the readout sequence fixed it. Inside the window no sequence can.
+**The column steps reach every unselected INT.** On the tile's rolling frame INL reads 0.148 %, 0.130 % and 0.169 % at tt, ss and ff after extraction, against 0.1 %, where the slice reads 0.044 % to 0.058 %. While a pixel integrates, the other seven rows of its column are read and reset in turn, so COL steps by about 0.41 V twice in every slot, and MSF's gate couples each step into the unselected pixel's INT. The slice ramp with COL pulled to the same levels in the other rows' slots (``benches/dev/col_steps.cir``) reads 0.130 % at tt, so the steps account for most of the tile's figure. Case 2 of the second review found the same coupling at the read instant, where the readout sequence fixed it. Inside the window no sequence can.
 
-**The pixel's upper metals are too dense for the tile's density rules.** The kit's density deck allows at most 60 % of each of li and metal1 to metal4 over the whole cell. Before any fill the tile covers 61.8 % of metal2, 61.3 % of metal3 and 83.2 % of metal4, because the pixel's metal4 VSS sheet covers 95.7 % of the pixel, and its metal2 shield and CINT's plate and row lines most of the rest (``doc/tile_fill.md``). Fill cannot lower a density, so the row stands in the pending list (``bgmi:drc:bgmi_tile/density``). The sheet shields the pad from the switched row lines and INT from the pad (R6), so thinning it needs a study of that shielding and every row run again.
+The fix is in the pixel. MSF's drain is now on VDD, and the row-select switch MSEL, a native nfet_03v3_nvt of 8 / 0.9 um, lies between MSF's source and COL with its gate on SEL. While the row is unselected, MSPU (pfet_01v8, 0.42 / 0.15 um) holds MSF's source at VDD, so MSF is off and nothing joins its gate to COL. The row half makes SEL from SELB with an inverter, so the tile keeps its ports. A source switch without the pull-up was tried first. MSF's source then floats while the row is unselected, and the schematic slice read 0.25 % at tt with or without the column steps, against 0.12 % for the earlier pixel with them. A thin-oxide switch cannot pass the top of the column range at 1.14 V. The native switch is 8 um wide because its on-resistance sets the follower's linearity: a dc sweep of the follower and switch alone, at 27 C and 1.2 V, gave a COL linearity of 0.05 % to 0.09 % at 4 um and 0.03 % to 0.05 % at 8 um over tt, ss and ff. It is 0.9 um long because at 0.5 um it passes 0.94 uA for each um of width at COL = 0.2 V with its gate at 0 V (tt, 27 C). These trials were scratch ngspice runs on the schematic on 2026-12-21, in the kit's HSPICE compatibility mode as sign-off runs them, with decks that are not kept in the project. After extraction the slice with the column steps (``benches/dev/col_steps.cir``) reads 0.055 % at tt against 0.054 % without them, and the tile reads 0.061 %, 0.046 % and 0.078 % at tt, ss and ff (commit ec0c654).
+
+Two costs remain. The unselected pixel now passes a leakage current into COL through MSPU and the off switch, 0.19 nA at COL = 0.35 V and 34 nA at 0.2 V at ss, 85 C (``benches/dev/msel_leak.cir``), as R4 warned. It depends on COL alone, so it does not reach ``col_xtalk``, but it bends the output of a pixel read below about COL = 0.3 V at 85 C. And each select edge now moves INT through MSF's gate, because MSF turns on and off with it. The kick at the read depends only on the pixel's own levels, so it changes the gain slightly and adds no crosstalk. The tile's swing rose from 0.495 V to 0.501 V at tt with this change and the thinner metals below together.
+
+**The pixel's upper metals are too dense for the tile's density rules.** The kit's density deck allows at most 60 % of each of li and metal1 to metal4 over the whole cell. Before any fill the tile covers 61.8 % of metal2, 61.3 % of metal3 and 83.2 % of metal4, because the pixel's metal4 VSS sheet covers 95.7 % of the pixel, and its metal2 shield and CINT's plate and row lines most of the rest (``doc/tile_fill.md``). Fill cannot lower a density, and the sheet shields the pad from the switched row lines and INT from the pad (R6).
+
+The metal4 sheet now covers the pad, the IN and AOUT stacks and the plates, and leaves the row lines right of the pad open. The metal2 shield gives up the part left of CINT's plate above the AOUT strap, where no node lies below it, the row lines are 0.30 um wide, and CINT's generated bottom-plate contact strip is cut off because INT reaches the plate from the left. On a single extracted pixel no coupling onto INT, IN or DIN from RSTB, SEL, COL or AOUT grew by 0.1 fF, and INT's capacitance to VSS fell by 2.2 fF. The kit's deck gives 58.5 %, 58.5 % and 57.8 % for metal2 to metal4 on the filled tile (commit ec0c654), and every row was run again on it (``doc/tile_fill.md``).

@@ -100,7 +100,7 @@ The reader holds a table to the grid named in its first line: it fails on an unk
 | bgmi_slice | one row half and one pixel, wired as in the tile, the cell of the mismatch rows | 70 x 30 um |
 | bgmi_tile | 8 row halves on the left, each driving a row of 8 pixels | 280 x 240 um |
 
-The tile holds 1,536 transistors and 136 MIM capacitors, counted in sign-off's extracted netlist of `make signoff` on commit 684536c. Its ports are IN_r_c on the pads, COL_c on metal2 at the top edge, SELB_r, RSTB_r and IBIAS_r on metal3 at the left edge, and VCOM, VRST, VDD and VSS on the row halves' metal2 straps at the top edge. INT stays inside the tile.
+The tile holds 1,680 transistors and 136 MIM capacitors, counted in sign-off's extracted netlist of `signoff run signoff/bgmi.toml` on commit ec0c654 (the two fingers of each select switch count as two). Its ports are IN_r_c on the pads, COL_c on metal2 at the top edge, SELB_r, RSTB_r and IBIAS_r on metal3 at the left edge, and VCOM, VRST, VDD and VSS on the row halves' metal2 straps at the top edge. INT stays inside the tile.
 
 The row half is sized for the tile's 8 pixels. The follower's sink carries about 0.7 nA for each pixel plus 1.2 nA, and for a row of N pixels it is widened to 0.42 um x N/8 so that its gate stays at the same level. The follower's loop is compensated at FX by CFX, a 10 x 10 um MIM, which makes FX the dominant pole. IBIAS is 10 nA, drawn into the IBIAS port.
 

@@ -94,7 +94,7 @@ The predicted mirror FPN, gm/ID times the square root of 2 times A_VT over the s
 
 ### Margin report
 
-The margins are VDS minus VDSAT at 10 nA with INT at 0.7 V, simulated. MRS, MSEL and MSF are left out, because MRS and MSEL are off and MSF has no drain supply in that deck. The lower devices of each series stack (MA2B, MA5B, MN1B to MN1D, MN2B to MN2D) run below VDSAT by design: the stack acts as one long device, and only its top device needs the margin.
+The margins are VDS minus VDSAT at 10 nA with INT at 0.7 V, simulated. MRS, MSF, MSEL and MSPU are left out, because with the pixel unselected MRS, MSF and MSEL are off and MSPU is a closed switch in that deck. The lower devices of each series stack (MA2B, MA5B, MN1B to MN1D, MN2B to MN2D) run below VDSAT by design: the stack acts as one long device, and only its top device needs the margin.
 
 | device | tt | ss | ff |
 | --- | --- | --- | --- |

@@ -1,6 +1,6 @@
 # Tile column bench
 
-The eight pixels of a tile column take turns on one column line (COL). An unselected pixel has no path into COL, because MSEL opens the drain of its follower MSF, but MSF's gate still couples COL to INT by about 2.5 fF. The column bench, `benches/tile_column.cir`, measures what this leaves in the readings of the extracted 8x8 tile under the rolling frame of `doc/datasheet.md`. It prints the figures of the own rows `col_xtalk` and `col_xtalk_seq`, each of which must stay at or under 0.5 mV at tt, ss and ff.
+The eight pixels of a tile column take turns on one column line (COL). While its row is unselected, a pixel's select switch MSEL is open and its pull-up MSPU holds the follower's source at VDD, so the follower MSF is off and neither passes current into COL nor couples COL to INT. The column bench, `benches/tile_column.cir`, measures what is left in the readings of the extracted 8x8 tile under the rolling frame of `doc/datasheet.md`. It prints the figures of the own rows `col_xtalk` and `col_xtalk_seq`, each of which must stay at or under 0.5 mV at tt, ss and ff.
 
 ## Running the bench
 
@@ -66,22 +66,20 @@ Every column of the tile runs the same conditions, so each figure compares a pix
 
 ## Results
 
-These figures come from `signoff sim signoff/bgmi.toml column --corner tt,ss,ff -j 1` on commit d25eb09, on sign-off's extracted tile. The three corners ran one after another on one core in 439 s, including 30 s of extraction.
+These figures come from `signoff run signoff/bgmi.toml` on commit ec0c654 of 2026-12-21, on sign-off's extracted tile with its fill.
 
-| corner | col_xtalk | worst pixel | margin | xtalk_seq | worst pixel | margin | floor_int_v | run time |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 27 C, 1.2 V | 0.0177 mV | row 2, column 7 | 0.482 mV | 0.0026 mV | row 4, column 5 | 0.497 mV | 0.455 V | 136 s |
-| ss, 85 C, 1.14 V | 0.0202 mV | row 2, column 7 | 0.480 mV | 0.0044 mV | row 4, column 2 | 0.496 mV | 0.455 V | 111 s |
-| ff, -40 C, 1.26 V | 0.0175 mV | row 2, column 7 | 0.482 mV | 0.0014 mV | row 4, column 4 | 0.499 mV | 0.455 V | 159 s |
+| corner | col_xtalk | worst pixel | margin | xtalk_seq | worst pixel | margin | floor_int_v |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 27 C, 1.2 V | 0.0010 mV | row 2, column 5 | 0.499 mV | 0.0013 mV | row 4, column 0 | 0.499 mV | 0.455 V |
+| ss, 85 C, 1.14 V | 0.0011 mV | row 2, column 5 | 0.499 mV | 0.0010 mV | row 4, column 5 | 0.499 mV | 0.455 V |
+| ff, -40 C, 1.26 V | 0.0009 mV | row 2, column 3 | 0.499 mV | 0.0028 mV | row 4, column 0 | 0.497 mV | 0.455 V |
 
-`signoff run signoff/bgmi.toml --only spec -j 1` on the same commit gave the same figures and judged both rows met at every corner. There the column bench took 122 s, 127 s and 168 s at tt, ss and ff. Its spec check still fails the items pending/col_xtalk and pending/col_xtalk_seq, because both rows stand in `signoff/pending` with nothing failing under them.
-
-The floor pixel reads higher when the others sit at the reset level, and the 1 nA pixel reads lower after a bright neighbour. Columns 1 to 6 agree within 0.01 uV in both figures, so the worst of them is picked by rounding. Column 0 and column 7 differ from them by at most 0.5 uV.
+With the earlier pixel, whose follower stayed on COL while unselected, col_xtalk read 0.018 mV to 0.020 mV (commit d25eb09). What is left now is at the level at which the readings of columns 0 and 7 differ from the inner ones, so the worst column is picked by that scatter.
 
 ## Checks of the bench
 
-Tolerances were set by comparing the bench's settings (reltol 1e-4, vntol 1e-7, abstol 1e-14, steps of at most 100 ns) with reltol 1e-6 and vntol 1e-9 at steps of at most 20 ns, on the tt run's deck and extracted netlist. The tight run took 325 s against 136 s. It moved col_xtalk from 0.017677 mV to 0.017699 mV and xtalk_seq from 0.0026047 mV to 0.0026388 mV, and each reading by up to 17 uV, so the loose settings hold the figures to well under 0.1 uV. A tight run with abstol 1e-15 stopped with a time step too small at row 4's release, so the bench keeps abstol at 1e-14.
+Tolerances were set, on the earlier pixel, by comparing the bench's settings (reltol 1e-4, vntol 1e-7, abstol 1e-14, steps of at most 100 ns) with reltol 1e-6 and vntol 1e-9 at steps of at most 20 ns, on the tt run's deck and extracted netlist. The tight run took 325 s against 136 s. It moved col_xtalk from 0.017677 mV to 0.017699 mV and xtalk_seq from 0.0026047 mV to 0.0026388 mV, and each reading by up to 17 uV, so the loose settings hold the figures to well under 0.1 uV. A tight run with abstol 1e-15 stopped with a time step too small at row 4's release, so the bench keeps abstol at 1e-14.
 
-The bench must see the fault that the sequence prevents. In a copy of the tt deck in which RSTB_4 rises at 43.6 us, while row 3 holds COL at its read level and row 4 is not selected, xtalk_seq_mv reads 0.960 mV, against 0.0026 mV with the datasheet's sequence.
+The bench must see the fault that the sequence prevents. With the earlier pixel (commit d25eb09), a copy of the tt deck in which RSTB_4 rises at 43.6 us, while row 3 holds COL at its read level and row 4 is not selected, read 0.960 mV in xtalk_seq_mv, against 0.0026 mV with the datasheet's sequence. That copy has not been run on the present pixel, which no longer couples COL to INT while unselected.
 
 The bench reads rows 2, 3 and 4 only, with one bright neighbour in the window of the 1 nA pixel, as the row asks. Windows with several bright rows were not simulated. The rows are corner rows, so the bench is not run under mismatch.

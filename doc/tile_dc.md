@@ -23,12 +23,12 @@ Both rows are at tt on sign-off's extracted tile of commit 0040e6c, from `signof
 
 ## Figures
 
-The figures come from `taskset -c 2 signoff run signoff/bgmi.toml --only spec -j 1` on commit 0040e6c, on sign-off's extracted tile.
+The figures come from `signoff run signoff/bgmi.toml` on commit ec0c654 of 2026-12-21, on sign-off's extracted tile with its fill. Commit 0040e6c, before the select switch was moved to MSF's source and before the fill, gave the same bias errors and Rin within 0.001 kohm.
 
 | row | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| rin, worst pixel | at most 10 kohm | 2.242 kohm | 2.863 kohm | 1.879 kohm |
-| worst pixel (row, column) | | 1, 7 | 4, 1 | 3, 5 |
+| rin, worst pixel | at most 10 kohm | 2.241 kohm | 2.862 kohm | 1.879 kohm |
+| worst pixel (row, column) | | 4, 4 | 3, 5 | 5, 4 |
 | bias_err, worst pixel | at most 20 mV | 0.220 mV | 0.585 mV | 0.048 mV |
 
 Rin lies within 0.2 % over the 64 pixels at each corner, so the worst pixel is set by the scatter of the differencing rather than by the layout. Without mismatch every pixel has the same bias error to six digits, and the pixel named is only the first in the scan that reaches it. Rin leaves a margin of 7.1 kohm at ss, and the bias error a margin of 19.4 mV, also at ss.
@@ -45,4 +45,4 @@ The fault ma1_cut (tests/faults/ma1_cut.patch) cuts MA1 to L = 0.15 um at the sa
 | ss | 0.585 mV | 67.2 mV |
 | ff | 0.048 mV | 66.9 mV |
 
-The planted figures come from `signoff sim signoff/bgmi.toml dc --corner NAME` on a copy of commit 0040e6c with the patch applied and `make build/layout/bgmi_tile.gds` run. Rin rises to 5.24, 5.80 and 5.73 kohm there, still within its limit, so the fault is caught by bias_err only.
+The planted figures come from the fault run of `signoff run signoff/bgmi.toml` on commit ec0c654, which gave 66.26, 67.19 and 66.91 mV, and they agree with `signoff sim signoff/bgmi.toml dc --corner NAME` on a copy of commit 0040e6c with the patch applied. On that copy Rin rose to 5.24, 5.80 and 5.73 kohm, still within its limit, so the fault is caught by bias_err only.

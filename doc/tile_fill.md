@@ -27,34 +27,34 @@ Signoff runs the kit's KLayout density deck (libs.tech/klayout/drc/met_min_ca_de
 
 | layer | drawn | filled | deck ceiling | window band | deck result |
 | --- | --- | --- | --- | --- | --- |
-| diff | 32.7 % | 35.1 % | none | 33 to 57 % | not checked |
-| poly | 37.3 % | 37.3 % | none | none | not checked |
-| li | 14.8 % | 19.1 % | 60 % | 35 to 60 % | passes |
-| met1 | 5.3 % | 38.9 % | 60 % | 35 to 60 % | passes |
-| met2 | 61.8 % | 61.8 % | 60 % | 35 to 60 % | fails (m2.pd.1d) |
-| met3 | 61.3 % | 61.3 % | 60 % | 35 to 60 % | fails (m3.pd.1d) |
-| met4 | 83.2 % | 83.2 % | 60 % | 35 to 60 % | fails (m4.pd.1d) |
+| diff | 33.7 % | 35.8 % | none | 33 to 57 % | not checked |
+| poly | 38.1 % | 38.1 % | none | none | not checked |
+| li | 15.0 % | 19.1 % | 60 % | 35 to 60 % | passes |
+| met1 | 5.4 % | 38.6 % | 60 % | 35 to 60 % | passes |
+| met2 | 58.5 % | 58.5 % | 60 % | 35 to 60 % | passes |
+| met3 | 58.5 % | 58.5 % | 60 % | 35 to 60 % | passes |
+| met4 | 57.8 % | 57.8 % | 60 % | 35 to 60 % | passes |
 | met5 | 37.0 % | 41.7 % | 76 % | 45 to 76 % | passes |
 
-The filled figures are the deck's own (`signoff run signoff/bgmi.toml --only drc`, log build/signoff/bgmi/drc/bgmi_tile/density.log) on commit 76c420e, and the drawn ones are printed by layout/bgmi_fill.py in the same build. The tile passes the kit's KLayout deck and Magic's full rules with its fill.
+The filled figures are the deck's own (`signoff run signoff/bgmi.toml`, log build/signoff/bgmi/drc/bgmi_tile/density.log, which prints each layer's clear area, so 0.415 there is 58.5 % of metal) on commit ec0c654 of 2026-12-21, and the drawn ones are printed by layout/bgmi_fill.py in the same build. The tile passes the kit's KLayout deck and Magic's full rules with its fill.
 
 Li stays below the band because diff and poly leave little room for li fill, and met5 stays below it because of the clearance from the plates. Neither is checked by the deck.
 
-## Metal2 to metal4 over the ceiling
+## Metal2 to metal4
 
-The drawn pixel alone used to put met2, met3 and met4 over the 60 % ceiling, and fill cannot lower a density. The pixel now keeps its metal4 VSS sheet only over the bump pad, under the AOUT strap and over CINT's footprint, with a strap to the VSS drop, and leaves the row lines right of the pad open. The metal2 shield is open left of CINT's plate above the AOUT strap, where no node lies below it, and the row lines are 0.30 um wide, the metal3 minimum. The merged areas, from the pixel and the row half (64 and 8 of them in the tile), are:
+Fill cannot lower a density, so the drawn pixel itself must stay under the ceiling on metal2 to metal4, which no fill reaches. The pixel keeps its metal4 VSS sheet only over the bump pad, under the AOUT strap and over CINT's footprint, with a strap to the VSS drop, and leaves the row lines right of the pad open. The metal2 shield is open left of CINT's plate above the AOUT strap, where no node lies below it. The row lines are 0.30 um wide, the metal3 minimum, and CINT's generated bottom-plate contact strip is cut off after the kit's generator draws the capacitor, because INT reaches the bottom plate on metal3 from the left. The merged areas of the pixel and the row half (64 and 8 of them in the tile) are:
 
-| layer | pixel | row half | tile, projected | tile, drawn by bgmi_fill.py |
-| --- | --- | --- | --- | --- |
-| met2 | 602.2 um² | 80.8 um² | 58.3 % | 58.2 % |
-| met3 | 601.9 um² | 251.4 um² | 60.3 % | 60.2 % |
-| met4 | 603.4 um² | 103.4 um² | 58.7 % | 58.6 % |
+| layer | pixel | row half | tile |
+| --- | --- | --- | --- |
+| met2 | 603.7 um² | 85.5 um² | 58.5 % |
+| met3 | 582.3 um² | 251.3 um² | 58.5 % |
+| met4 | 593.7 um² | 103.4 um² | 57.8 % |
 
-Met3 is still over the ceiling. CINT's bottom plate, with the generator's bottom-plate contact strip beside it, is 507 um² of the pixel's met3 and the row lines are most of the rest, so the row half or CINT's contact strip must give up the last 0.3 %.
+Before these changes the tile held 61.8 %, 61.3 % and 83.2 % (commit 76c420e), because the metal4 sheet covered 95.7 % of the pixel. On a single extracted pixel the thinner sheet and shield added no coupling of 0.1 fF or more onto INT, IN or DIN from RSTB, the select line, COL or AOUT. INT's capacitance to VSS fell by 2.2 fF, about 0.2 % of the integration capacitance, and the rows were run again on the new tile (doc/datasheet.md). That extraction was a scratch run of Magic on the pixel and is not part of the repository or of CI.
 
 ## Effect on the extracted netlist
 
-The table gives the capacitance that Magic extracts on one pixel's INT and DIN nets (pixel row 3, column 3, every capacitor on the net summed), before and after the fill. It comes from `signoff extract signoff/bgmi.toml bgmi_tile` on commit 76c420e, with the tile drawn without fill and with it.
+The table gives the capacitance that Magic extracts on one pixel's INT and DIN nets (pixel row 3, column 3, every capacitor on the net summed), before and after the fill. It comes from `signoff extract signoff/bgmi.toml bgmi_tile` on commit 76c420e, with the tile drawn without fill and with it, on the pixel of that commit, before the select switch was moved and the metals were thinned. It has not been repeated on the present pixel.
 
 | net | unfilled | filled | change |
 | --- | --- | --- | --- |
