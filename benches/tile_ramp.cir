@@ -173,7 +173,10 @@ save v(xdut.int_5_0) v(xdut.int_5_1) v(xdut.int_5_2) v(xdut.int_5_3) v(xdut.int_
 save v(xdut.int_6_0) v(xdut.int_6_1) v(xdut.int_6_2) v(xdut.int_6_3) v(xdut.int_6_4) v(xdut.int_6_5) v(xdut.int_6_6) v(xdut.int_6_7)
 save v(xdut.int_7_0) v(xdut.int_7_1) v(xdut.int_7_2) v(xdut.int_7_3) v(xdut.int_7_4) v(xdut.int_7_5) v(xdut.int_7_6) v(xdut.int_7_7)
 save v(col_0) v(col_1) v(col_2) v(col_3) v(col_4) v(col_5) v(col_6) v(col_7) i(vdd) i(vrst)
-tran 10n 157.2u 0 20n
+
+* Steps of up to 100 ns keep INL and swing within 0.0001 % of full scale
+* of a run at 20 ns with tight tolerances (doc/tile_ramp.md), in half the time
+tran 10n 157.2u 0 100n
 
 * Integrate the charge from VDD and VRST, then resample on a 10 ns grid
 let qsup = integ(-i(vdd) - i(vrst))

@@ -45,7 +45,7 @@ These figures come from `signoff run signoff/bgmi.toml` on commit ec0c654 of 202
 | ipix_mc | at most 1 uA | worst 0.166 uA |
 | bias_err_mc | at most 20 mV | worst 8.08 mV, offset sigma 3.04 mV, mean -0.94 mV |
 
-On commit 684536c, with the earlier select switch and the same seeds, fpn was 1.37 % and bias_err_mc 15.97 mV. The devices that set both are unchanged, and adding devices to the pixel gives every instance a new mismatch draw, so the two sets of 40 samples show the spread of the estimate itself. A second set of seeds on the present pixel has not been run.
+A second set of seeds (`signoff run signoff/bgmi.toml --only spec --seed 1001` on commit 4eacd66 of 2026-12-21, whose circuits and layouts are those of ec0c654) gives fpn 1.44 %, inl_mc 0.056 %, swing_mc 0.485 V, rin_mc 4.65 kohm, ipix_mc 0.163 uA and bias_err_mc 11.11 mV, with an offset sigma of 3.88 mV and a mean of -2.51 mV. On commit 684536c, with the earlier select switch and the first seeds, fpn was 1.37 % and bias_err_mc 15.97 mV. The devices that set both are unchanged, and adding devices to the pixel gives every instance a new mismatch draw, so these sets of 40 samples show the spread of the estimate itself.
 
 The same benches print the tile's figures on the slice too. At tt, ss and ff INL is 0.054 %, 0.046 % and 0.058 %, the swing 0.500 V at each corner, Rin 2.25, 2.87 and 1.88 kohm, and the bias error 0.93, 1.53 and 0.50 mV.
 
@@ -68,6 +68,8 @@ The tile rows come from the tile benches on sign-off's extracted 8x8 tile with i
 | 1 | 1.287 % | 0.065 % (pixel 9) | 0.4854 V (pixel 52) | 0.0843 uA |
 | 2 | 1.641 % | 0.064 % (pixel 45) | 0.4854 V (pixel 63) | 0.0847 uA |
 | 3 | 1.309 % | 0.065 % (pixel 26) | 0.4844 V (pixel 42) | 0.0846 uA |
+
+The same command with `--seed 1001` gives fpn22 1.412 %, 1.543 % and 1.404 %, INL 0.069 % at most and a swing of 0.480 V at least over its three samples.
 
 fpn22 is the pixel FPN by equation (2.2) of "Readout Integrated Circuit for Infrared Detector Array" over the 64 pixels. The stretch row linearity_9998 reads the same figure as inl against 0.02 % and is not met, because the slice alone reads 0.046 % to 0.058 %.
 

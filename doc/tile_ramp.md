@@ -44,47 +44,53 @@ Leave out `--samples 0` to add the three mismatch samples of fpn22 at tt. Every 
 
 ## Solver tolerances
 
-The transient uses reltol = 1e-4, vntol = 1e-7 and abstol = 1e-14 with the KLU solver. The choice rests on one comparison at tt against the slice bench's tolerances (reltol = 1e-6, vntol = 1e-9), both on the extracted tile of this branch on 2026-12-21, on a machine of 8 cores with other work running. The two decks are the ones that `signoff sim signoff/bgmi.toml ramp --corner tt --samples 0 -j 1` wrote on commit a85f2fb (tight) and commit 9ef9983 (loose), each with `klu` added to its .option line and a line that prints every pixel's figures, run with `taskset -c 4 ngspice -b` (tight) and `taskset -c 5 ngspice -b` (loose).
+The transient uses reltol = 1e-4, vntol = 1e-7 and abstol = 1e-14 with the KLU solver, and steps of at most 100 ns. The choice rests on a comparison at tt against the slice bench's tolerances (reltol = 1e-6, vntol = 1e-9), made again on the present pixel. Both decks are the one that `signoff run signoff/bgmi.toml` wrote for the tt run on commit ec0c654 of 2026-12-21, with a line added that prints every pixel's figures, and the tight one with reltol and vntol changed. Each ran on one core of a machine of 8 cores with other work running, with sign-off's own ngspice start-up file (`SPICE_USERINIT_DIR` set to build/signoff/bgmi/spice, which selects the kit's HSPICE compatibility mode) and `taskset -c 6` (loose) and `taskset -c 7` (tight). The loose deck gave sign-off's own figures to every printed digit.
 
 | figure | tight | loose | largest difference over the 64 pixels |
 | --- | --- | --- | --- |
-| inl_pct | 0.147789 % (pixel 56) | 0.147799 % (pixel 56) | 0.000017 % of full scale |
-| swing_v | 0.495244 V (pixel 0) | 0.495243 V (pixel 0) | 1 uV, 0.0002 % |
-| full-scale output P | 0.407034 V mean | 0.407032 V mean | 2 uV, 0.0005 % |
-| fpn22_pct | 0.0108235 % | 0.0108354 % | |
-| col_settle_mv | 0.86681 mV | 0.86673 mV | 0.00008 mV |
-| ipix_ua | 0.0838382 uA | 0.0838484 uA | |
-| ngspice time | 694 s | 486 s | |
+| inl_pct | 0.060542 % (pixel 2) | 0.060557 % (pixel 2) | 0.000036 % of full scale |
+| swing_v | 0.500515 V (pixel 7) | 0.500516 V (pixel 7) | 0.7 uV, 0.0001 % |
+| full-scale output P | 0.410647 V mean | 0.410646 V mean | 1.4 uV, 0.0003 % |
+| fpn22_pct | 0.0144037 % | 0.0143702 % | |
+| col_settle_mv | 0.89048 mV | 0.89051 mV | |
+| ipix_ua | 0.0843779 uA | 0.0843838 uA | |
+| ngspice time | 988 s | 525 s | |
 
-Every pixel's INL and swing agree to far better than 0.001 % of full scale, so the loose tolerances are used. With the default SPARSE solver the loose deck itself took 970 s (the signoff run of commit 9ef9983) and gave the same figures to every printed digit, while the tight deck had not finished after 20 minutes and was stopped. KLU is therefore set in the deck (commit fdfd124). The step is limited to 20 ns, as in the slice bench, so the run takes at least 7860 steps whatever the tolerances, which is why the tight run costs only 1.4 times the loose one.
+Every pixel's INL and swing agree to far better than 0.001 % of full scale, so the loose tolerances are used. The first comparison, on the earlier pixel (commits a85f2fb and 9ef9983), gave the same picture: INL within 0.000017 % of full scale and the swing within 1 uV, in 694 s against 486 s. With the default SPARSE solver the loose deck itself took 970 s (the signoff run of commit 9ef9983), while the tight deck had not finished after 20 minutes and was stopped, so KLU is set in the deck (commit fdfd124).
+
+The step limit was then compared the same way, with the loose tolerances and the limit raised from 20 ns to 40 ns, 50 ns and 100 ns (`taskset -c 2`, `-c 3` and `-c 4`), each against the tight run above.
+
+| step limit | largest INL difference | largest swing difference | largest difference of P | col_settle_mv | ipix_ua | ngspice time |
+| --- | --- | --- | --- | --- | --- | --- |
+| 20 ns | 0.000036 % of full scale | 0.7 uV | 1.4 uV | 0.89051 mV | 0.0843838 uA | 525 s |
+| 40 ns | 0.000032 % | 0.5 uV | 1.7 uV | 0.88919 mV | 0.0844406 uA | 406 s |
+| 50 ns | 0.000038 % | 0.3 uV | 4.4 uV | 0.88865 mV | 0.0844781 uA | 365 s |
+| 100 ns | 0.000060 % | 0.2 uV | 23 uV | 0.87868 mV | 0.0844790 uA | 271 s |
+
+At 100 ns INL and swing stay within 0.0001 % of full scale of the tight run, the full-scale output P of every pixel within 0.006 %, ipix within 0.13 % and the settling residual within 1.3 %, and the run takes half the time. The bench uses 100 ns, so that the six tile ramps of sign-off fit the CI budget. On the earlier pixel a run at 100 ns moved the least pixel's swing by 1.5 mV (`signoff sim signoff/bgmi.toml ramp --corner tt --samples 0` on a copy of commit 7c05594), and the comparison must be made again whenever the pixel changes.
 
 ## Results
 
-The figures below come from `signoff sim signoff/bgmi.toml ramp --corner tt,ss,ff --samples 0 -j 1` and `signoff sim signoff/bgmi.toml ramp --corner tt -j 2` on commit fdfd124 of 2026-12-21, on the extracted tile, with `taskset -c 5` and `taskset -c 4,5`. The samples use sign-off's fixed seeds.
+The figures below come from `signoff run signoff/bgmi.toml` on commit ec0c654 of 2026-12-21, on the extracted tile with its fill, with steps of at most 20 ns. The samples use sign-off's fixed seeds.
 
 | row | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| inl | at most 0.1 % | 0.148 % (pixel 56) | 0.130 % (pixel 0) | 0.169 % (pixel 56) |
-| linearity_9998, stretch | at most 0.02 % | 0.148 % | 0.130 % | 0.169 % |
-| swing | at least 0.4 V | 0.4952 V (pixel 0) | 0.4953 V (pixel 8) | 0.4954 V (pixel 0) |
-| ipix | at most 1 uA | 0.0838 uA | 0.0836 uA | 0.0837 uA |
-| fpn22, no mismatch | | 0.011 % | 0.006 % | 0.010 % |
-| full-scale output, least pixel | | 0.4068 V | 0.4038 V | 0.4105 V |
-| col_settle_mv | | 0.867 mV | 0.885 mV | 0.855 mV |
-| ngspice time | | 421 s | 484 s | 481 s |
+| inl | at most 0.1 % | 0.061 % (pixel 2) | 0.046 % (pixel 30) | 0.078 % (pixel 0) |
+| linearity_9998, stretch | at most 0.02 % | 0.061 % | 0.046 % | 0.078 % |
+| swing | at least 0.4 V | 0.5005 V (pixel 7) | 0.5007 V (pixel 7) | 0.5005 V (pixel 7) |
+| ipix | at most 1 uA | 0.0844 uA | 0.0841 uA | 0.0843 uA |
+| fpn22, no mismatch | | 0.014 % | 0.012 % | 0.014 % |
+| full-scale output, least pixel | | 0.4104 V | 0.4071 V | 0.4144 V |
+| col_settle_mv | | 0.891 mV | 0.910 mV | 0.878 mV |
 
-| sample at tt | fpn22 (at most 2 %) | inl | swing | ipix | ngspice time |
-| --- | --- | --- | --- | --- | --- |
-| 1 | 1.107 % | 0.162 % (pixel 29) | 0.4803 V (pixel 47) | 0.0836 uA | 461 s |
-| 2 | 1.452 % | 0.174 % (pixel 60) | 0.4751 V (pixel 8) | 0.0836 uA | 490 s |
-| 3 | 1.299 % | 0.173 % (pixel 19) | 0.4810 V (pixel 34) | 0.0849 uA | 485 s |
+| sample at tt | fpn22 (at most 2 %) | inl | swing | ipix |
+| --- | --- | --- | --- | --- |
+| 1 | 1.287 % | 0.065 % (pixel 9) | 0.4854 V (pixel 52) | 0.0843 uA |
+| 2 | 1.641 % | 0.064 % (pixel 45) | 0.4854 V (pixel 63) | 0.0847 uA |
+| 3 | 1.309 % | 0.065 % (pixel 26) | 0.4844 V (pixel 42) | 0.0846 uA |
 
-The swing has 0.095 V of margin at the corners and 0.075 V in the worst sample, ipix has 0.915 uA, and fpn22 has 0.548 % in its worst sample. The nominal tt run of the second command gave the same figures as the first to every printed digit, in 462 s.
+The swing has 0.100 V of margin at the corners and 0.084 V in the worst sample, ipix has 0.916 uA, fpn22 has 0.36 % in its worst sample, and INL has 0.022 % of full scale at ff. The stretch row linearity_9998 is not met, because the slice alone reads 0.046 % to 0.058 %.
 
-The tile's INL misses its limit at every corner, while the slice bench gives 0.044 %, 0.037 % and 0.058 % at tt, ss and ff. Every pixel of the tile lies between 0.143 % and 0.148 % at tt, so the excess does not come from one row or column. The likely cause is case 2 of the design review. While a pixel integrates, the other seven rows of its column are read and reset in turn, and COL steps by about the full-scale output (0.41 V) twice in each of their slots. Through the 2.1 fF to 2.8 fF between COL and INT of an unselected follower, and a CINT of about 1 pF (10 nA for 50 us over 0.495 V), each step moves INT by about 1 mV, which is 0.2 % of the swing. The 21 samples fall at different places in that 6.7 us pattern, so it shows up as nonlinearity. The estimate has not been checked on a waveform.
+The tile's INL was 0.148 %, 0.130 % and 0.169 % with the earlier pixel (commit fdfd124), whose unselected follower coupled every step of COL into INT while the other seven rows of its column were read and reset. The present pixel turns its follower off while unselected (doc/design_review.rst, the tile findings), and the tile now reads close to the slice (0.054 %, 0.046 % and 0.058 %). benches/dev/col_steps.cir, the slice ramp with COL pulled to the other rows' levels in their slots, reads 0.055 % at tt against 0.054 % for the slice alone (`signoff sim signoff/crossings.toml col_steps --corner tt --samples 0` on the pixel of ec0c654).
 
-The six runs that sign-off needs (three corners and three samples) took 2822 s of ngspice, about 47 minutes of one core on this machine with other work running, plus about a minute of extraction for each command. That is nearly twice the 25 minutes set aside for the bench in CI. The 20 ns step limit alone sets 7860 of the roughly 9200 time points of a run, and the tolerance comparison above kept it as it is.
-
-A run with the step limit raised from 20 ns to 100 ns took 4 min 5 s at tt on the extracted tile instead of about 8 minutes (`signoff sim signoff/bgmi.toml ramp --corner tt --samples 0` on a working copy of commit 7c05594 with only the `tran` line changed, 2026-12-21). INL moved from 0.1478 % to 0.1482 %, but the swing of the least pixel moved from 0.4952 V to 0.4968 V, by 1.5 mV, which is more than the loose tolerances alone cost. The bench keeps 20 ns. A larger step needs its own comparison against a tight run before it can take the place of 20 ns.
-
-The slice ramp with COL pulled to the other rows' levels in their slots (benches/dev/col_steps.cir) reads 0.130 % at tt, against 0.044 % for the slice alone, which confirms the cause above on the slice (doc/datasheet.md).
+In the CI run of commit 4eacd66 on two cores, with the step limit still at 20 ns, the specification rows took 2,544 s, most of it in the three corners and three samples of this bench, and the whole CI 58 minutes. That run shared the machine with other simulations.
