@@ -245,4 +245,4 @@ Two costs remain. The unselected pixel now passes a leakage current into COL thr
 
 **The pixel's upper metals are too dense for the tile's density rules.** The kit's density deck allows at most 60 % of each of li and metal1 to metal4 over the whole cell. Before any fill the tile covers 61.8 % of metal2, 61.3 % of metal3 and 83.2 % of metal4, because the pixel's metal4 VSS sheet covers 95.7 % of the pixel, and its metal2 shield and CINT's plate and row lines most of the rest (``doc/tile_fill.md``). Fill cannot lower a density, and the sheet shields the pad from the switched row lines and INT from the pad (R6).
 
-The metal4 sheet now covers the pad, the IN and AOUT stacks and the plates, and leaves the row lines right of the pad open. The metal2 shield gives up the part left of CINT's plate above the AOUT strap, where no node lies below it, the row lines are 0.30 um wide, and CINT's generated bottom-plate contact strip is cut off because INT reaches the plate from the left. On a single extracted pixel no coupling onto INT, IN or DIN from RSTB, SEL, COL or AOUT grew by 0.1 fF, and INT's capacitance to VSS fell by 2.2 fF. The kit's deck gives 58.5 %, 58.5 % and 57.8 % for metal2 to metal4 on the filled tile (commit ec0c654), and every row was run again on it (``doc/tile_fill.md``).
+The metal4 sheet now covers the pad, the IN and AOUT stacks and the plates, and leaves the row lines right of the pad open. The metal2 shield gives up the part left of CINT's plate above the AOUT strap, where no node lies below it, the row lines are 0.30 um wide, and CINT's generated bottom-plate contact strip is cut off because INT reaches the plate from the left. On the extracted pixel INT's wiring capacitance to VSS fell by 7.4 fF, and the new select wiring added about 0.2 fF from SEL to INT and to IN, the largest new couplings (``doc/tile_fill.md``). The kit's deck gives 58.5 %, 58.5 % and 57.8 % for metal2 to metal4 on the filled tile (commit ec0c654), and every row was run again on it (``doc/tile_fill.md``).

@@ -50,7 +50,25 @@ Fill cannot lower a density, so the drawn pixel itself must stay under the ceili
 | met3 | 582.3 um² | 251.3 um² | 58.5 % |
 | met4 | 593.7 um² | 103.4 um² | 57.8 % |
 
-Before these changes the tile held 61.8 %, 61.3 % and 83.2 % (commit 76c420e), because the metal4 sheet covered 95.7 % of the pixel. On a single extracted pixel the thinner sheet and shield added no coupling of 0.1 fF or more onto INT, IN or DIN from RSTB, the select line, COL or AOUT. INT's capacitance to VSS fell by 2.2 fF, about 0.2 % of the integration capacitance, and the rows were run again on the new tile (doc/datasheet.md). That extraction was a scratch run of Magic on the pixel and is not part of the repository or of CI.
+Before these changes the tile held 61.8 %, 61.3 % and 83.2 % (commit 76c420e), because the metal4 sheet covered 95.7 % of the pixel. The table compares the wiring capacitance that Magic extracts on the pixel of commit 141fd93, before the select switch was moved and the metals were thinned, with the pixel of commit 4eacd66, which has both changes. Each pixel was flattened and extracted alone with `ext2spice cthresh 0`, in scratch runs outside the repository and CI. The capacitance of the devices themselves, CINT's included, is not in these figures.
+
+| pair | commit 141fd93 | commit 4eacd66 |
+| --- | --- | --- |
+| INT to the select line (SELB, now SEL) | 0.077 fF | 0.229 fF |
+| INT to RSTB | 0.110 fF | 0.145 fF |
+| INT to COL | 0.212 fF | 0.128 fF |
+| INT to AOUT | 0.272 fF | 0.332 fF |
+| INT to IN | 0.286 fF | 0.183 fF |
+| INT to DIN | 0.007 fF | 0.006 fF |
+| INT to VSS | 98.68 fF | 91.25 fF |
+| IN to the select line | 0.003 fF | 0.209 fF |
+| IN to RSTB | 0.009 fF | 0.014 fF |
+| IN to COL | 0.057 fF | 0.158 fF |
+| IN to AOUT | 1.050 fF | 1.016 fF |
+| DIN to IN | 0.061 fF | 0.058 fF |
+| DIN to AOUT | 0.117 fF | 0.117 fF |
+
+The thinner shield, sheet and contact strip take 7.4 fF of wiring off INT, about 0.7 % of the integration capacitance, which accounts for most of the rise of the swing from 0.495 V to 0.501 V. The new select wiring, which runs from the SEL track up to MSEL's gate beside the follower, adds about 0.2 fF from SEL to both INT and IN, and 0.1 fF from COL to IN. Each select edge then moves about 0.25 fC, against 500 fC of full scale, always at the same points of the frame. These couplings are in the extracted tile on which every row was run again (doc/datasheet.md).
 
 ## Effect on the extracted netlist
 
