@@ -69,6 +69,8 @@ The tile rows come from the tile benches on sign-off's extracted 8x8 tile with i
 | 2 | 1.641 % | 0.064 % (pixel 45) | 0.4854 V (pixel 63) | 0.0847 uA |
 | 3 | 1.309 % | 0.065 % (pixel 26) | 0.4844 V (pixel 42) | 0.0846 uA |
 
+The CI run of commit 7bfd384, whose tile ramp takes steps of up to 100 ns (doc/tile_ramp.md), gave INL 0.0605 %, 0.0455 % and 0.0778 % at tt, ss and ff, fpn22 1.287 %, 1.642 % and 1.310 % over the samples, and every other tile row within one unit of the last digit printed above.
+
 The same command with `--seed 1001` gives fpn22 1.412 %, 1.543 % and 1.404 %, INL 0.069 % at most and a swing of 0.480 V at least over its three samples.
 
 fpn22 is the pixel FPN by equation (2.2) of "Readout Integrated Circuit for Infrared Detector Array" over the 64 pixels. The stretch row linearity_9998 reads the same figure as inl against 0.02 % and is not met, because the slice alone reads 0.046 % to 0.058 %.

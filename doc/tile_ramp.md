@@ -93,4 +93,4 @@ The swing has 0.100 V of margin at the corners and 0.084 V in the worst sample, 
 
 The tile's INL was 0.148 %, 0.130 % and 0.169 % with the earlier pixel (commit fdfd124), whose unselected follower coupled every step of COL into INT while the other seven rows of its column were read and reset. The present pixel turns its follower off while unselected (doc/design_review.rst, the tile findings), and the tile now reads close to the slice (0.054 %, 0.046 % and 0.058 %). benches/dev/col_steps.cir, the slice ramp with COL pulled to the other rows' levels in their slots, reads 0.055 % at tt against 0.054 % for the slice alone (`signoff sim signoff/crossings.toml col_steps --corner tt --samples 0` on the pixel of ec0c654).
 
-In the CI run of commit 4eacd66 on two cores, with the step limit still at 20 ns, the specification rows took 2,544 s, most of it in the three corners and three samples of this bench, and the whole CI 58 minutes. That run shared the machine with other simulations.
+In the CI run of commit 4eacd66 on two cores, with the step limit still at 20 ns, the specification rows took 2,544 s, most of it in the three corners and three samples of this bench, and the whole CI 58 minutes. That run shared the machine with other simulations. With steps of up to 100 ns the CI run of commit 7bfd384 took 1,596 s for the specification rows and 42 min 37 s in all, and gave INL 0.0605 %, 0.0455 % and 0.0778 % at tt, ss and ff, and fpn22 1.287 %, 1.642 % and 1.310 % over the samples.
