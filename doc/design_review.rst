@@ -237,7 +237,7 @@ These were found on the slice benches and on development runs while the repairs 
 Findings made while building the tile benches
 ---------------------------------------------
 
-**The column steps reach every unselected INT.** On the tile's rolling frame INL reads 0.148 %, 0.130 % and 0.169 % at tt, ss and ff after extraction, against 0.1 %, where the slice reads 0.044 % to 0.058 %. While a pixel integrates, the other seven rows of its column are read and reset in turn, so COL steps by about 0.41 V twice in every slot, and MSF's gate couples each step into the unselected pixel's INT. The slice ramp with COL pulled to the same levels in the other rows' slots (``benches/dev/col_steps.cir``) reads 0.130 % at tt, so the steps account for most of the tile's figure. Case 2 of the second review found the same coupling at the read instant, where the readout sequence fixed it. Inside the window no sequence can.
+**The column steps reached every unselected INT.** With the earlier pixel the tile's rolling frame read an INL of 0.148 %, 0.130 % and 0.169 % at tt, ss and ff after extraction, against 0.1 %, where the slice read 0.044 % to 0.058 %. While a pixel integrates, the other seven rows of its column are read and reset in turn, so COL steps by about 0.41 V twice in every slot, and MSF's gate couples each step into the unselected pixel's INT. The slice ramp with COL pulled to the same levels in the other rows' slots (``benches/dev/col_steps.cir``) reads 0.130 % at tt, so the steps account for most of the tile's figure. Case 2 of the second review found the same coupling at the read instant, where the readout sequence fixed it. Inside the window no sequence can.
 
 The fix is in the pixel. MSF's drain is now on VDD, and the row-select switch MSEL, a native nfet_03v3_nvt of 8 / 0.9 um, lies between MSF's source and COL with its gate on SEL. While the row is unselected, MSPU (pfet_01v8, 0.42 / 0.15 um) holds MSF's source at VDD, so MSF is off and nothing joins its gate to COL. The row half makes SEL from SELB with an inverter, so the tile keeps its ports. A source switch without the pull-up was tried first. MSF's source then floats while the row is unselected, and the schematic slice read 0.25 % at tt with or without the column steps, against 0.12 % for the earlier pixel with them. A thin-oxide switch cannot pass the top of the column range at 1.14 V. The native switch is 8 um wide because its on-resistance sets the follower's linearity: a dc sweep of the follower and switch alone, at 27 C and 1.2 V, gave a COL linearity of 0.05 % to 0.09 % at 4 um and 0.03 % to 0.05 % at 8 um over tt, ss and ff. It is 0.9 um long because at 0.5 um it passes 0.94 uA for each um of width at COL = 0.2 V with its gate at 0 V (tt, 27 C). These trials were scratch ngspice runs on the schematic on 2026-12-21, in the kit's HSPICE compatibility mode as sign-off runs them, with decks that are not kept in the project. After extraction the slice with the column steps (``benches/dev/col_steps.cir``) reads 0.055 % at tt against 0.054 % without them, and the tile reads 0.061 %, 0.046 % and 0.078 % at tt, ss and ff (commit ec0c654).
 
