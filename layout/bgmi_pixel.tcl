@@ -184,19 +184,21 @@ foreach {x y} [list $x_in $y_in $x_out $y_out] {
 # strip beside CC, since CC's vias may not cross them, and CC's top plate is
 # narrowed so that its metal5 keeps 1.6 um from the bump pads.
 box 0 0 0 0
-place CINT cap_mim_m3_1 17.23 18.3 \
+set x_cint 17.23
+place CINT cap_mim_m3_1 $x_cint 18.3 \
     [list w [dim CINT w] l [dim CINT l] ccov +4]
 place CC cap_mim_m3_2 17.345 19.0 \
     [list w [dim CC w] l [dim CC l] ccov -74]
 
 # Drop CINT's bottom-plate contact strip on the right. INT reaches the plate
-# on metal3 from the left, and the strip alone would hold the tile's metal3
-# over its density ceiling.
-set plate_right [expr {17.23 + [dim CINT w] / 2.0 - 0.23 + 0.2}]
+# on metal3 from the left, and the strip would hold the tile's metal3 over
+# its density ceiling. The generator ends the plate's metal3 10.97 um right
+# of its origin, and the cut starts 0.5 um beyond that.
+set strip_left [expr {$x_cint + 10.97 + 0.5}]
 select cell CINT
 flatten -doinplace CINT
 select clear
-box ${plate_right}um 7.9um 29.8um 28.7um
+box ${strip_left}um 7.9um 29.8um 28.7um
 erase m3
 erase via3
 box 28.8um 7.9um 29.8um 28.7um
