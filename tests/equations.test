@@ -439,4 +439,160 @@ namespace eval ::drs::equations::tests {
     } -result {{worstMargin: margins "" is not a dict of device and margin}\
         {worstMargin: margins "MN1 0.05 MN3" is not a dict of device and margin}\
         {worstMargin: MN3 margin "wide" is not a number}}
+
+    # Check the gate modulation input
+    test equations-gmi-detector-bias {VD = Vsub - VGS of Mload - Vsource of (2.7)} -body {
+        # 3.3 - 0.9 - 0.5 = 1.9 V
+        digits [gmiDetectorBias 3.3 0.9 0.5]
+    } -result 1.9
+
+    test equations-gmi-detector-bias-garbled {a text VGS or a missing Vsource fails} -body {
+        failures {gmiDetectorBias 3.3 vgs 0.5} {gmiDetectorBias 3.3 0.9}
+    } -result {{gmiDetectorBias: vgsLoad "vgs" is not a number}\
+        {wrong # args: should be "gmiDetectorBias vsub vgsLoad vsource"}}
+
+    test equations-square-law-current {K (VGS - VT)^2 of (2.8)} -body {
+        # 1e-4 * (0.8 - 0.5)^2 = 9e-6 A
+        digits [squareLawCurrent 1e-4 0.8 0.5]
+    } -result 9e-06
+
+    test equations-square-law-current-order {VGS above VT gives the parabola, at or below VT nothing} -body {
+        # VGS 0.8 V over VT 0.5 V gives 9e-6 A; VGS 0.5 V under VT 0.8 V and VGS = VT give 0
+        list [digits [squareLawCurrent 1e-4 0.8 0.5]] [digits [squareLawCurrent 1e-4 0.5 0.8]] \
+            [digits [squareLawCurrent 1e-4 0.5 0.5]]
+    } -result {9e-06 0 0}
+
+    test equations-square-law-current-garbled {a zero or negative K or a text VGS fails} -body {
+        failures {squareLawCurrent 0 0.8 0.5} {squareLawCurrent -1e-4 0.8 0.5} \
+            {squareLawCurrent 1e-4 high 0.5}
+    } -result {{squareLawCurrent: k must be above 0, got 0}\
+        {squareLawCurrent: k must be above 0, got -1e-4}\
+        {squareLawCurrent: vgs "high" is not a number}}
+
+    test equations-square-law-vgs {VT + sqrt(I / K) of (2.9), and back through (2.8)} -body {
+        # 0.5 + sqrt(9e-6 / 1e-4) = 0.5 + 0.3 = 0.8 V, which gives 9e-6 A back
+        set vgs [squareLawVgs 9e-6 1e-4 0.5]
+        list [digits $vgs] [digits [squareLawCurrent 1e-4 $vgs 0.5]]
+    } -result {0.8 9e-06}
+
+    test equations-square-law-vgs-garbled {a negative current, a zero K or a text VT fails} -body {
+        failures {squareLawVgs -9e-6 1e-4 0.5} {squareLawVgs 9e-6 0 0.5} {squareLawVgs 9e-6 1e-4 vt}
+    } -result {{squareLawVgs: current must not be negative, got -9e-6}\
+        {squareLawVgs: k must be above 0, got 0}\
+        {squareLawVgs: vt "vt" is not a number}}
+
+    test equations-gmi-detector-bias-from-current {(2.10) by hand, and (2.7) with (2.9)} -body {
+        # 3.3 - 0.5 - sqrt(9e-6 / 1e-4) - 0.5 = 3.3 - 0.5 - 0.3 - 0.5 = 2.0 V
+        list [digits [gmiDetectorBiasFromCurrent 3.3 0.5 9e-6 1e-4 0.5]] \
+            [digits [gmiDetectorBias 3.3 [squareLawVgs 9e-6 1e-4 0.5] 0.5]]
+    } -result {2 2}
+
+    test equations-gmi-detector-bias-from-current-garbled {a negative current, a zero K or a text Vsub fails} -body {
+        failures {gmiDetectorBiasFromCurrent 3.3 0.5 -9e-6 1e-4 0.5} \
+            {gmiDetectorBiasFromCurrent 3.3 0.5 9e-6 0 0.5} \
+            {gmiDetectorBiasFromCurrent sub 0.5 9e-6 1e-4 0.5}
+    } -result {{gmiDetectorBiasFromCurrent: currentLoad must not be negative, got -9e-6}\
+        {gmiDetectorBiasFromCurrent: kLoad must be above 0, got 0}\
+        {gmiDetectorBiasFromCurrent: vsub "sub" is not a number}}
+
+    test equations-gmi-input-current {Kinput (sqrt(Iload / Kload) + Vsource + VTload - VTinput)^2} -body {
+        # 2e-4 * (sqrt(1e-8 / 1e-4) + 0.1 + 0.5 - 0.49)^2 = 2e-4 * 0.12^2 = 2.88e-6 A
+        digits [gmiInputCurrent 1e-8 1e-4 0.5 2e-4 0.49 0.1]
+    } -result 2.88e-06
+
+    test equations-gmi-input-current-off {a Vsource that takes the gate of Minput under its VT gives nothing} -body {
+        # 0.01 - 0.2 + 0.5 - 0.49 = -0.18 V of overdrive
+        digits [gmiInputCurrent 1e-8 1e-4 0.5 2e-4 0.49 -0.2]
+    } -result 0
+
+    test equations-gmi-input-current-garbled {a negative load current, a zero Kinput or a text VT fails} -body {
+        failures {gmiInputCurrent -1e-8 1e-4 0.5 2e-4 0.49 0.1} \
+            {gmiInputCurrent 1e-8 1e-4 0.5 0 0.49 0.1} {gmiInputCurrent 1e-8 1e-4 0.5 2e-4 vt 0.1}
+    } -result {{gmiInputCurrent: currentLoad must not be negative, got -1e-8}\
+        {gmiInputCurrent: kInput must be above 0, got 0}\
+        {gmiInputCurrent: vtInput "vt" is not a number}}
+
+    test equations-gmi-current-gain {Iinput / Iload by hand and in closed form} -body {
+        # 2.88e-6 / 1e-8 = 288; (2e-4 / 1e-4) * (1 + sqrt(1e-4 / 1e-8) * (0.1 + 0.01))^2 = 2 * 12^2 = 288
+        digits [gmiCurrentGain 1e-8 1e-4 0.5 2e-4 0.49 0.1]
+    } -result 288
+
+    test equations-gmi-current-gain-unity {equal devices at Vsource 0 give a gain of 1} -body {
+        digits [gmiCurrentGain 1e-8 1e-4 0.5 1e-4 0.5 0]
+    } -result 1
+
+    test equations-gmi-current-gain-threshold-order {VTload above VTinput raises the gain, below it lowers it} -body {
+        # VTload 0.5, VTinput 0.49: 2 * (1 + 100 * 0.11)^2 = 288
+        # VTload 0.49, VTinput 0.5: 2 * (1 + 100 * 0.09)^2 = 200
+        list [digits [gmiCurrentGain 1e-8 1e-4 0.5 2e-4 0.49 0.1]] \
+            [digits [gmiCurrentGain 1e-8 1e-4 0.49 2e-4 0.5 0.1]]
+    } -result {288 200}
+
+    test equations-gmi-current-gain-adaptive {the gain falls as the load current rises} -body {
+        # 1e-6 A: 2 * (1 + sqrt(1e-4 / 1e-6) * 0.11)^2 = 2 * 2.1^2 = 8.82
+        lmap current {1e-8 1e-6 1e-8} {
+            digits [gmiCurrentGain $current 1e-4 0.5 2e-4 0.49 0.1]
+        }
+    } -result {288 8.82 288}
+
+    test equations-gmi-current-gain-garbled {a zero load current, a negative Kload or a text Vsource fails} -body {
+        failures {gmiCurrentGain 0 1e-4 0.5 2e-4 0.49 0.1} \
+            {gmiCurrentGain 1e-8 -1e-4 0.5 2e-4 0.49 0.1} {gmiCurrentGain 1e-8 1e-4 0.5 2e-4 0.49 bias}
+    } -result {{gmiCurrentGain: currentLoad must be above 0, got 0}\
+        {gmiCurrentGain: kLoad must be above 0, got -1e-4}\
+        {gmiCurrentGain: vsource "bias" is not a number}}
+
+    test equations-square-law-fit {K = gm^2 / (4 I) and VT = VGS - 2 I / gm, which give I and gm back} -body {
+        # K = (1e-5)^2 / (4 * 1e-6) = 2.5e-5 A/V^2, VT = 0.6 - 2 * 1e-6 / 1e-5 = 0.4 V
+        # 2.5e-5 * (0.6 - 0.4)^2 = 1e-6 A, 2 sqrt(2.5e-5 * 1e-6) = 1e-5 S
+        set fit [squareLawFit 1e-6 1e-5 0.6]
+        set k [dict get $fit k]
+        set vt [dict get $fit vt]
+        list [digits $k] [digits $vt] [digits [squareLawCurrent $k 0.6 $vt]] \
+            [digits [expr {2.0 * sqrt($k * 1e-6)}]]
+    } -result {2.5e-05 0.4 1e-06 1e-05}
+
+    test equations-square-law-fit-garbled {a zero current, a negative gm or a text VGS fails} -body {
+        failures {squareLawFit 0 1e-5 0.6} {squareLawFit 1e-6 -1e-5 0.6} {squareLawFit 1e-6 1e-5 gate}
+    } -result {{squareLawFit: current must be above 0, got 0}\
+        {squareLawFit: gm must be above 0, got -1e-5}\
+        {squareLawFit: vgs "gate" is not a number}}
+
+    test equations-detector-bias-sensitivity {the GMI's VD follows VT and Vsource, the BGMI's neither, in either order} -body {
+        lmap pixel {gmi bgmi gmi} {
+            detectorBiasSensitivity $pixel
+        }
+    } -result {{vsub 1.0 vt -1.0 vsource -1.0} {vdet 1.0 vcom -1.0 vt 0.0 vsource 0.0}\
+        {vsub 1.0 vt -1.0 vsource -1.0}}
+
+    test equations-detector-bias-sensitivity-slopes {the slopes match 1 mV steps of (2.10) and (2.16)} -body {
+        # Step VT and Vsource of (2.10) and VDET and VCOM of (2.16) by 1 mV each
+        set base [gmiDetectorBiasFromCurrent 3.3 0.5 9e-6 1e-4 0.5]
+        set gmi [list \
+            [expr {([gmiDetectorBiasFromCurrent 3.3 0.501 9e-6 1e-4 0.5] - $base) / 0.001}] \
+            [expr {([gmiDetectorBiasFromCurrent 3.3 0.5 9e-6 1e-4 0.501] - $base) / 0.001}]]
+        set bgmi [list [expr {([detectorBias 1.101 0.8] - [detectorBias 1.1 0.8]) / 0.001}] \
+            [expr {([detectorBias 1.1 0.801] - [detectorBias 1.1 0.8]) / 0.001}]]
+        set gmiTable [detectorBiasSensitivity gmi]
+        set bgmiTable [detectorBiasSensitivity bgmi]
+        list [within [lindex $gmi 0] [dict get $gmiTable vt] 1e-9] \
+            [within [lindex $gmi 1] [dict get $gmiTable vsource] 1e-9] \
+            [within [lindex $bgmi 0] [dict get $bgmiTable vdet] 1e-9] \
+            [within [lindex $bgmi 1] [dict get $bgmiTable vcom] 1e-9]
+    } -result {1 1 1 1}
+
+    test equations-detector-bias-sensitivity-garbled {an unknown pixel or no pixel fails} -body {
+        failures {detectorBiasSensitivity di} {detectorBiasSensitivity}
+    } -result {{detectorBiasSensitivity: unknown pixel "di" (use gmi, bgmi)}\
+        {wrong # args: should be "detectorBiasSensitivity pixel"}}
+
+    test equations-gmi-bias-offset-sigma {the GMI's VD sigma is the load's VT sigma} -body {
+        # Slope -1: sqrt((-1 * 0.002)^2) = 0.002 V; the load at avt 5e-3 V um, 1 um by 4 um gives 0.0025 V
+        list [digits [gmiBiasOffsetSigma 0.002]] [digits [gmiBiasOffsetSigma [pelgromSigma 5e-3 1 4]]]
+    } -result {0.002 0.0025}
+
+    test equations-gmi-bias-offset-sigma-garbled {a negative or text sigma fails} -body {
+        failures {gmiBiasOffsetSigma -0.002} {gmiBiasOffsetSigma wide}
+    } -result {{gmiBiasOffsetSigma: sigmaVtLoad must not be negative, got -0.002}\
+        {gmiBiasOffsetSigma: sigmaVtLoad "wide" is not a number}}
 }

@@ -171,67 +171,87 @@ proc drs::equations::iflat {current rout deltaV} {
 
 # Noise
 
-# Integrate density(f) sin^2(pi f T) / (pi f)^2 from fmin to fmax. Below
-# lobes/T a log grid places at least pointsPerLobe points on every lobe;
-# above it sin^2 is replaced by its mean of 1/2. Both parts use the
-# trapezoid rule in ln f. For a density that is smooth over one lobe the
-# result is within 0.1 % of the integral.
+# Integrate density(f) sin^2(pi f T) / (pi f)^2 from fmin to fmax, as the
+# sum of density(f) w over the points {f w} of windowGrid. For a density
+# that is smooth over one lobe the result is within 0.1 % of the integral.
 proc drs::equations::windowIntegral {density T fmin fmax} {
+    if {[catch {llength $density} size] || $size == 0} {
+        error "windowIntegral: density \"$density\" is not a command prefix"
+    }
+    set grid [Grid windowIntegral $T $fmin $fmax]
+    set total 0.0
+    foreach {f weight} $grid {
+        set value [{*}$density $f]
+        if {![IsNumber $value] || $value < 0} {
+            error "windowIntegral: density at $f Hz is \"$value\", not a number of 0 or more"
+        }
+        set total [expr {$total + $value * $weight}]
+    }
+    return $total
+}
+
+# Points {f w} at which a density is weighed by sin^2(pi f T) / (pi f)^2.
+# Below lobes/T a log grid places at least pointsPerLobe points on every
+# lobe; above it sin^2 is replaced by its mean of 1/2. Both parts use the
+# trapezoid rule in ln f.
+proc drs::equations::windowGrid {T fmin fmax} {
+    Grid windowGrid $T $fmin $fmax
+}
+
+proc drs::equations::Grid {caller T fmin fmax} {
     variable lobes
     variable pointsPerLobe
     variable pointsPerDecade
     variable pi
-    if {[catch {llength $density} size] || $size == 0} {
-        error "windowIntegral: density \"$density\" is not a command prefix"
+    foreach name {T fmin fmax} {
+        if {![IsNumber [set $name]]} {
+            error "$caller: $name \"[set $name]\" is not a number"
+        }
+        if {[set $name] <= 0} {
+            error "$caller: $name must be above 0, got [set $name]"
+        }
     }
-    Check positive T fmin fmax
     if {$fmax <= $fmin} {
-        error "windowIntegral: fmax $fmax must be above fmin $fmin"
+        error "$caller: fmax $fmax must be above fmin $fmin"
     }
 
     # Split the band where the lobes start to be averaged
     set split [expr {min(max($lobes / $T, $fmin), $fmax)}]
-    set total 0.0
+    set grid {}
 
     # Resolve the lobes below the split
     if {$split > $fmin} {
         set step [expr {1.0 / ($pointsPerLobe * $lobes)}]
-        set total [expr {$total + [Trapezoid $density $fmin $split $step \
-            [list apply {{T pi f} {
-                expr {(sin($pi * $f * $T) / ($pi * $f)) ** 2}
-            }} $T $pi]]}]
+        lappend grid {*}[Trapezoid $fmin $split $step [list apply {{T pi f} {
+            expr {(sin($pi * $f * $T) / ($pi * $f)) ** 2}
+        }} $T $pi]]
     }
 
     # Average the lobes above it
     if {$fmax > $split} {
         set step [expr {log(10.0) / $pointsPerDecade}]
-        set total [expr {$total + [Trapezoid $density $split $fmax $step \
-            [list apply {{pi f} {
-                expr {0.5 / ($pi * $f) ** 2}
-            }} $pi]]}]
+        lappend grid {*}[Trapezoid $split $fmax $step [list apply {{pi f} {
+            expr {0.5 / ($pi * $f) ** 2}
+        }} $pi]]
     }
-    return $total
+    return $grid
 }
 
-# Trapezoid rule in ln f of density(f) window(f) f, at most step apart in ln f
-proc drs::equations::Trapezoid {density low high step window} {
+# Trapezoid weights in ln f of window(f) f, at most step apart in ln f
+proc drs::equations::Trapezoid {low high step window} {
     set span [expr {log($high / $low)}]
     set count [expr {max(1, int(ceil($span / $step)))}]
     set step [expr {$span / $count}]
-    set sum 0.0
+    set grid {}
     for {set index 0} {$index <= $count} {incr index} {
         set f [expr {$low * exp($index * $step)}]
-        set value [{*}$density $f]
-        if {![IsNumber $value] || $value < 0} {
-            error "windowIntegral: density at $f Hz is \"$value\", not a number of 0 or more"
-        }
-        set term [expr {$value * [{*}$window $f] * $f}]
+        set weight [expr {[{*}$window $f] * $f * $step}]
         if {$index == 0 || $index == $count} {
-            set term [expr {$term / 2.0}]
+            set weight [expr {$weight / 2.0}]
         }
-        set sum [expr {$sum + $term}]
+        lappend grid $f $weight
     }
-    expr {$sum * $step}
+    return $grid
 }
 
 # Gate-referred thermal noise, thesis (3.5), in V^2/Hz
@@ -467,4 +487,87 @@ proc drs::equations::worstMargin {margins} {
         }
     }
     return $worst
+}
+
+# Gate modulation input
+
+# Take the GMI pixel's detector bias, thesis (2.7)
+proc drs::equations::gmiDetectorBias {vsub vgsLoad vsource} {
+    Check any vsub vgsLoad vsource
+    expr {$vsub - $vgsLoad - $vsource}
+}
+
+# Give the square-law drain current, thesis (2.8). The device is taken as
+# off at or below VT, so the current there is 0 rather than the parabola's
+# other side.
+proc drs::equations::squareLawCurrent {k vgs vt} {
+    Check positive k
+    Check any vgs vt
+    if {$vgs <= $vt} {
+        return 0.0
+    }
+    expr {$k * ($vgs - $vt) ** 2}
+}
+
+# Give the gate-source voltage at a current, thesis (2.9)
+proc drs::equations::squareLawVgs {current k vt} {
+    Check nonnegative current
+    Check positive k
+    Check any vt
+    expr {$vt + sqrt($current / $k)}
+}
+
+# Take the GMI pixel's detector bias at the load current, thesis (2.10)
+proc drs::equations::gmiDetectorBiasFromCurrent {vsub vtLoad currentLoad kLoad vsource} {
+    Check any vsub vtLoad vsource
+    Check nonnegative currentLoad
+    Check positive kLoad
+    expr {$vsub - $vtLoad - sqrt($currentLoad / $kLoad) - $vsource}
+}
+
+# Mirror the load current into Minput, whose gate sits at VGS of Mload plus
+# Vsource, by thesis (2.8) and (2.9). A negative overdrive leaves Minput off.
+proc drs::equations::gmiInputCurrent {currentLoad kLoad vtLoad kInput vtInput vsource} {
+    Check nonnegative currentLoad
+    Check positive kLoad kInput
+    Check any vtLoad vtInput vsource
+    set vgsInput [expr {[squareLawVgs $currentLoad $kLoad $vtLoad] + $vsource}]
+    squareLawCurrent $kInput $vgsInput $vtInput
+}
+
+# Give the current gain Iinput / Iload of the GMI mirror, which is
+# (Kinput / Kload) (1 + sqrt(Kload / Iload) (Vsource + VTload - VTinput))^2
+# while Minput is on. The thesis's effective gain also multiplies this by
+# the DI injection efficiency of (2.5).
+proc drs::equations::gmiCurrentGain {currentLoad kLoad vtLoad kInput vtInput vsource} {
+    Check positive currentLoad kLoad kInput
+    Check any vtLoad vtInput vsource
+    expr {[gmiInputCurrent $currentLoad $kLoad $vtLoad $kInput $vtInput $vsource] / $currentLoad}
+}
+
+# Fit a square law to ID, gm and VGS of one table point, as {k K vt VT}.
+# For a pfet table pass the magnitudes that the table holds.
+proc drs::equations::squareLawFit {current gm vgs} {
+    Check positive current gm
+    Check any vgs
+    dict create k [expr {$gm ** 2 / (4.0 * $current)}] vt [expr {$vgs - 2.0 * $current / $gm}]
+}
+
+# List the slopes of the detector bias VD against each input of the GMI's
+# (2.10) and the BGMI's (2.16)
+proc drs::equations::detectorBiasSensitivity {pixel} {
+    switch -- $pixel {
+        gmi {dict create vsub 1.0 vt -1.0 vsource -1.0}
+        bgmi {dict create vdet 1.0 vcom -1.0 vt 0.0 vsource 0.0}
+        default {
+            error "detectorBiasSensitivity: unknown pixel \"$pixel\" (use gmi, bgmi)"
+        }
+    }
+}
+
+# Give the sigma of the GMI's detector bias from the load's VT mismatch.
+# The slope of (2.10) is -1, so the sigma is that of the load's VT.
+proc drs::equations::gmiBiasOffsetSigma {sigmaVtLoad} {
+    Check nonnegative sigmaVtLoad
+    offsetSigma [list [list $sigmaVtLoad [dict get [detectorBiasSensitivity gmi] vt]]]
 }

@@ -6,6 +6,7 @@ package ifneeded drs 0.1 [list apply {{dir} {
     source [file join $dir ngspice.tcl]
     source [file join $dir tables.tcl]
     source [file join $dir equations.tcl]
+    source [file join $dir noise.tcl]
     source [file join $dir sizing.tcl]
     source [file join $dir predict.tcl]
     source [file join $dir check.tcl]
