@@ -148,6 +148,16 @@ namespace eval ::sizes::tests {
     } -returnCodes error -match glob \
         -result {*sizes_bad_w.sizes.tcl: device MA3 has w "0.4a2", not a positive number}
 
+    test sizes-w-zero {a sizes file with a W of 0} -body {
+        sizes::load [path tests/cases/sizes_w_zero.sizes.tcl]
+    } -returnCodes error -match glob \
+        -result {*sizes_w_zero.sizes.tcl: device MA3 has w "0", not a positive number}
+
+    test sizes-l-negative {a sizes file with an L of -1} -body {
+        sizes::load [path tests/cases/sizes_l_negative.sizes.tcl]
+    } -returnCodes error -match glob \
+        -result {*sizes_l_negative.sizes.tcl: device MA1 has l "-1", not a positive number}
+
     test sizes-series-zero {a sizes file with series 0} -body {
         sizes::load [path tests/cases/sizes_series_zero.sizes.tcl]
     } -returnCodes error -match glob \

@@ -145,6 +145,40 @@ namespace eval ::tables::tests {
             [dict get $table grid]
     } -result {pfet_01v8_lvt tt 27 short}
 
+    # Give the sign notes of a table's first line and whether it holds a VGS or VTH below zero
+    proc signNotes {path table} {
+        set channel [open $path r]
+        set first [gets $channel]
+        close $channel
+        set negative [expr {[tcl::mathfunc::min {*}[dict get $table vgs]] < 0}]
+        dict for {key curve} [dict get $table curves] {
+            if {[tcl::mathfunc::min {*}[dict get $curve vth]] < 0} {
+                set negative 1
+            }
+        }
+        list [string match "*VGS and VTH keep their sign*" $first] \
+            [string match "*values are magnitudes referred to the source*" $first] $negative
+    }
+
+    test tables-sign-note {only the nvt table keeps the signs of VGS and VTH and holds values below zero, only the pfet's holds magnitudes} -body {
+        variable folder
+        lmap device {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {
+            signNotes [file join $folder ${device}_tt.csv] [table $device]
+        }
+    } -result {{0 0 0} {0 1 0} {1 0 1}}
+
+    test tables-sign-note-full {the full tables of every corner carry the sign notes of their own device} -body {
+        set result {}
+        foreach corner [drs::tables::corners] {
+            foreach device {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {
+                lappend result [signNotes [path build/tables/${device}_$corner.csv] \
+                    [fullTable $device $corner]]
+            }
+        }
+        puts "tables.test: sign notes of the full tables, keep-sign, magnitudes, below zero: $result"
+        return $result
+    } -result [lrepeat 3 {0 0 0} {0 1 0} {1 0 1}]
+
     # Compare with a second simulation of the same points
     test tables-op-nfet {nfet_01v8_lvt ID and gm agree with an .op within 1 %} -body {
         set point {-l 1 -vds 0.6 -vsb 0.2 -vgs 0.5}
