@@ -65,6 +65,11 @@ alter idet dc = 1n
 ac dec 50 1 100meg
 let transfer = mag(i(vsense))
 wrdata transfer_1n.txt transfer
+
+* Integration current at 1 nA, and the detector's current and shunt
+op
+let iint = -i(vsense) * 1e9
+echo "iint_1n_na = $&iint"
 let photo = @idet[dc] * 1e9
 let shunt = @rdet[resistance] / 1e9
 echo "det_current_na = $&photo"
