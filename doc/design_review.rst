@@ -19,12 +19,12 @@ First review
      - At 1 nA the IN pole lies below the amplifier's unity gain, with about 10 degrees of margin.
      - serious
      - MA1 near 0.5 nA with CC = 0.5 pF at its smallest, so that gm(MA1)/CC stays under 0.8 gm(MI)/C(IN).
-     - Own row ``peaking`` at 1 nA and 10 nA at every corner. It needs the slice's loop bench (pending ``bgmi:spec:peaking``).
+     - Own row ``peaking`` on ``benches/slice_loop.cir`` at 1 nA and 10 nA at every corner: at most 0.957 dB at ff and 1 nA after extraction (``signoff run signoff/bgmi.toml`` on commit c6276ab), against 1.25 dB, and at most 0.985 dB at the crossings (``doc/datasheet.md``).
    * - R2
      - CC drawn as an nfet gate gives 20 % to 90 % of its value as AOUT moves.
      - serious
      - CC is a cap_mim_m3_2 stacked over CINT, 19 x 19 um since the repairs after the first extraction. The cap_var_lvt was rejected, see below.
-     - Own row ``peaking`` at every corner (pending ``bgmi:spec:peaking``).
+     - Own row ``peaking`` at every corner and at both currents on the extracted slice (commit c6276ab), and at the MIM high and low crossings, where CC's value moves with CINT's.
    * - R3
      - The native follower at L = 0.5 um is in triode for the top 13 % of the ramp at ss.
      - serious
@@ -64,7 +64,7 @@ First review
      - Dynamic range with the noise taken at full scale had 0 dB to 2 dB of margin.
      - minor
      - DR takes the noise floor at 1 nA; the full-scale SNR is a stretch row.
-     - Unit test ``equations-window-white`` of the window-weighted noise integral against S T / 2, and ``equations-window-half``, which a wrong T fails. The DR row itself needs the slice's noise bench (pending ``bgmi:spec:dr``).
+     - Rows ``dr`` and ``dr_mc`` on ``benches/slice_noise.cir``: 70.50 dB, 70.43 dB and 71.10 dB at tt, ss and ff, and at least 70.31 dB over the 40 samples, after extraction (commit c6276ab); ``snr_fs`` reads 63.10 dB at worst. Unit tests ``equations-window-white``, ``equations-window-half`` and ``noise-white`` hold the window integral to S T / 2.
    * - R11
      - Rin and the stretch row are below ngspice's default tolerances.
      - minor
@@ -74,7 +74,7 @@ First review
      - .noise takes only a node voltage as its output.
      - minor
      - The noise bench senses the current of the source that holds INT with a current-controlled voltage source.
-     - The slice's noise bench, which no issue brings yet (pending ``bgmi:spec:dr``, ``bgmi:spec:dr_mc``). The sizing issue brings a noise deck of the slice schematic in the tool's check, which is not a sign-off bench.
+     - ``benches/slice_noise.cir`` holds INT through the 0 V source VSENSE and turns its current into a voltage with HSENSE, and ``tool/noise_post.tcl`` weighs that output (rows ``dr`` and ``dr_mc``, commit c6276ab). Its tests ``noise-*`` include a truncated, garbled and empty spectra file and a missing column.
    * - R13
      - The slice's supply row carried the column sink.
      - minor
@@ -230,7 +230,7 @@ These were found on the slice benches and on development runs while the repairs 
 
 **The pixel's VSS reached the row half only through the substrate.** The redrawn pixel has no li rail across the cell, and sign-off's LVS flagged the slice and the tile. The guard ring's li now runs out to every cell edge, so abutted cells join VSS on metal.
 
-**Loop peaking moved towards its limit.** The own row ``peaking`` has no bench yet (pending ``bgmi:spec:peaking``). On a development AC run of the schematic slice at 1 nA, the peaking of the mirror output rose from 0.65 dB to about 1.0 dB with the larger MA1, the stacks and CFX, against 1.25 dB. CC was enlarged from 17 x 17 um to 19 x 19 um, which gives 0.76 dB to 0.91 dB at tt, ss and ff on the schematic, and 0.71 dB to 0.96 dB on the extracted slice. That deck is not in the project, so the row stays pending until the loop bench exists.
+**Loop peaking moved towards its limit.** Before the loop bench existed, on a development AC run of the schematic slice at 1 nA, the peaking of the mirror output rose from 0.65 dB to about 1.0 dB with the larger MA1, the stacks and CFX, against 1.25 dB. CC was enlarged from 17 x 17 um to 19 x 19 um, which gives 0.76 dB to 0.91 dB at tt, ss and ff on the schematic, and 0.71 dB to 0.96 dB on the extracted slice. The loop bench, ``benches/slice_loop.cir``, now gives 0.707 dB to 0.957 dB at 1 nA on the extracted slice (commit c6276ab).
 
 **Rin cross-check.** The review's dc differencing gave 1.955 kohm and its .ac run 2.51 kohm at 1 mHz. On the old slice of commit 63bacd0, dc differencing, .tf and .ac from 0.1 uHz to 10 mHz all give 2.512 kohm at ngspice's default gmin, and all give 1.950 kohm with gmin at 1e-15 S. The difference is gmin and not a pole below 1 mHz: the 1 pS shunt on every node loads AOUT, whose own resistance is far higher, and so cuts the amplifier's dc gain. The first pole of Rin lies near 1 Hz. ``benches/rin_check.cir`` runs the three methods on the extracted slice at tt (``signoff sim signoff/crossings.toml rin_check --corner tt``). At the default gmin they give 2.2457, 2.2458 and 2.2458 kohm, and at 1e-15 S 1.6433, 1.6408 and 1.6408 kohm. The ``rin`` rows are judged at the default gmin, which gives the higher figure.
 
@@ -246,3 +246,12 @@ Two costs remain. The unselected pixel now passes a leakage current into COL thr
 **The pixel's upper metals are too dense for the tile's density rules.** The kit's density deck allows at most 60 % of each of li and metal1 to metal4 over the whole cell. Before any fill the tile covers 61.8 % of metal2, 61.3 % of metal3 and 83.2 % of metal4, because the pixel's metal4 VSS sheet covers 95.7 % of the pixel, and its metal2 shield and CINT's plate and row lines most of the rest (``doc/tile_fill.md``). Fill cannot lower a density, and the sheet shields the pad from the switched row lines and INT from the pad (R6).
 
 The metal4 sheet now covers the pad, the IN and AOUT stacks and the plates, and leaves the row lines right of the pad open. The metal2 shield gives up the part left of CINT's plate above the AOUT strap, where no node lies below it, the row lines are 0.30 um wide, and CINT's generated bottom-plate contact strip is cut off because INT reaches the plate from the left. On the extracted pixel INT's wiring capacitance to VSS fell by 7.4 fF, and the new select wiring added about 0.2 fF from SEL to INT and to IN, the largest new couplings (``doc/tile_fill.md``). The kit's deck gives 58.5 %, 58.5 % and 57.8 % for metal2 to metal4 on the filled tile (commit ec0c654), and every row was run again on it (``doc/tile_fill.md``).
+
+Findings made while building the noise, loop and transfer benches
+-----------------------------------------------------------------
+
+**A peaking figure referred to its own value at 1 Hz passes a dead pixel.** In a trial copy with CC drawn at 8 x 8 um in the targets, the sizes file, the schematic and the layout, the layout script's AOUT connection no longer reached the smaller plate, and the extracted CC hung on a net of its own. The loop bench then read a transfer of 0.003 to 0.84 at 1 Hz and 0 dB of peaking at five of its six points, because a transfer that only falls has no peak over its start. The loop bench now stops with an error when the transfer at 1 Hz is more than 1 % away from the mirror's gain of 1, and the row then fails as not measured (tried on the same copy). LVS would have stopped that copy too. The layout script places CC's connection for the 19 x 19 um plate only, and that was not changed.
+
+**The swing in DR must be the ramp's.** A noise bench holds INT with a source, so it cannot measure a swing. The bench holds INT through a noiseless 1 S transconductor behind the sensing source, and sets its gain to 0 for a transient of the ramp's first two frames, so DR divides the slice ramp's own swing (0.4996 V at tt, the same as ``benches/slice_ramp.cir``) by the floor of the same sample.
+
+**The detector's noise is filtered by the loop.** Taken through a flat transfer, the detector's shot noise at 1 nA is sqrt(q I T) / CINT = 86.8 uV. The loop's transfer falls above about 7 kHz at 1 nA, inside the window's main lobe, so the bench gives 72.0 uV at tt, 64.6 uV at ss and 77.6 uV at ff, where the loop is fastest.

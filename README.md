@@ -2,7 +2,7 @@
 
 davreadoutsizer sizes the readout pixels of infrared focal-plane arrays on SKY130 at a 1.2 V supply. Its first block is an improved buffered gate-modulation input (BGMI) pixel, drawn as an 8x8 tile. The pixel holds a split folded-cascode amplifier that keeps the detector input at VCOM, a PMOS injection transistor in its own n-well, a high-swing cascode mirror of long series stacks, a 1 pF MIM integrator under the bump pad, and a native source follower that a native row-select switch joins to the column.
 
-The tile is not signed off yet. Sign-off's verdict is SIGNOFF OPEN: every check that ran and failed, and every row, cell and fault of the specification that is not built yet, stands in signoff/pending with its reason. Only SIGNOFF PASS, with an empty pending list, is signed off, and nothing may be released before that.
+The tile is not released yet. Every binding row of the specification has a bench and is met after extraction, and `signoff run` ends with SIGNOFF PASS. signoff/pending still holds the project's own open items: the stretch row linearity_9998, which is not met, the crossings that run outside CI, and the column readout of the next release. Only SIGNOFF PASS with an empty pending list is signed off, and nothing may be released before that.
 
 ## Getting started
 
@@ -47,9 +47,9 @@ and bring the schematic (cells/bgmi_pixel.spice or cells/bgmi_rowhalf.spice) to 
 | design/bgmi.sizes.tcl | every device of the pixel and of the row half, and the operating values, written by `tclsh tool/drs.tcl size` and read by the netlists' check and the layout scripts |
 | cells/ | hand-written schematics, one .subckt per cell; the tile's netlist is written to build/netlists by tool/tile_netlist.tcl |
 | layout/ | Magic Tcl scripts that draw the pixel and the row half with the kit's device generators and assemble the slice and the tile from them, and the tile's fill (bgmi_fill.tcl with the kit's waffle fill, bgmi_fill.py to keep the squares clear of the MIM plates and pads) |
-| tool/ | the sizing tool (package `drs`: ngspice driver, tables, equations, sizing, predicted figures and the check's decks), the sizes check and the guard-ring check |
+| tool/ | the sizing tool (package `drs`: ngspice driver, tables, equations, noise budget, sizing, predicted figures and the check's decks), the noise bench's post script (noise_post.tcl), the sizes check and the guard-ring check |
 | signoff/ | the sign-off configuration, the locked limits, the pending list, and crossings.toml, the crossing corners for `signoff sim` |
-| benches/ | the sign-off benches of the slice (slice_dc.cir, slice_ramp.cir) and of the tile (tile_dc.cir, tile_ramp.cir, tile_column.cir), and rin_check.cir, which signoff/crossings.toml runs outside CI |
+| benches/ | the sign-off benches of the slice (slice_dc.cir, slice_ramp.cir, slice_noise.cir, slice_loop.cir, slice_transfer.cir) and of the tile (tile_dc.cir, tile_ramp.cir, tile_column.cir), and rin_check.cir, which signoff/crossings.toml runs outside CI |
 | benches/dev/ | development benches, not used by sign-off |
 | tests/ | the test runner, its tests, their inputs in cases/ and the planted faults in faults/ |
 | doc/ | the datasheet (rolling frame, slice figures, crossings), one note for each tile bench and for the fill (tile_dc.md, tile_ramp.md, tile_column.md, tile_fill.md), the design review table and the tool's benchmark with its predicted against simulated figures |

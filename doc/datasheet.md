@@ -81,6 +81,67 @@ Each unselected pixel holds its follower's source at VDD, so the steps of COL, a
 
 The tile is filled by layout/bgmi_fill.tcl and layout/bgmi_fill.py before sign-off, and it passes the kit's density deck (doc/tile_fill.md). Magic's extraction treats the fill as a screen, which lowers the extracted capacitance of DIN by about 13 % and of INT by about 3 %, while real floating fill adds capacitance to DIN. The rows above are taken on Magic's netlist of the filled tile.
 
+## Noise and dynamic range
+
+The dynamic range is the full-scale swing at 10 nA over the noise floor at 1 nA, the bottom of the input range ("Readout Integrated Circuit for Infrared Detector Array", section 2.1.2, item 5). benches/slice_noise.cir runs on sign-off's extracted slice. It holds INT at 0.7 V through a 0 V source, senses that source's current for .noise from 1 Hz to 100 MHz, and measures CINT as the whole capacitance of INT at 100 kHz. tool/noise_post.tcl weighs the current density with the window, sin^2(pi f T) / (pi f)^2 for T = 50 us, divides the integrated charge by CINT and adds kT/CINT at the corner's temperature (equation (2.3)). The swing in DR is the slice ramp's at 10 nA: the same bench releases INT and measures window 2 of the rolling frame exactly as benches/slice_ramp.cir does, and gives the same 0.4996 V at tt. The detector's source and its 1 Gohm shunt are noiseless in this floor, so that it is the readout's own.
+
+The figures below come from `signoff run signoff/bgmi.toml` (through `make signoff`) on commit c6276ab of 2026-12-21, with the 40 mismatch samples at tt.
+
+| figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| CINT with wiring and junctions | 1.031 pF | 1.031 pF | 1.031 pF |
+| swing at 10 nA | 0.4996 V | 0.4995 V | 0.4997 V |
+| readout noise on CINT at 1 nA, over the window | 135.0 uV | 133.5 uV | 127.5 uV |
+| kT/CINT | 63.4 uV | 69.2 uV | 55.9 uV |
+| noise floor at 1 nA | 149.2 uV | 150.4 uV | 139.2 uV |
+| dr, at least 60 dB | 70.50 dB | 70.43 dB | 71.10 dB |
+| noise at 10 nA with kT/C | 338.0 uV | 349.6 uV | 313.7 uV |
+| snr_fs (stretch), at least 60 dB | 63.39 dB | 63.10 dB | 64.04 dB |
+
+Over the 40 samples (dr_mc) DR has a mean of 70.51 dB, a sigma of 0.078 dB and a least value of 70.31 dB (sample 1), so its margin is 10.3 dB. The floor ranges from 144.1 uV to 154.9 uV.
+
+### Budget by term
+
+The bench sums every device's share of the .noise spectra into the groups below, each weighed with the window. The figures are at tt and 1 nA, in uV on CINT.
+
+| term | devices | uV |
+| --- | --- | --- |
+| mirror, output side | MN2A to MN2D, MN4 | 90.4 |
+| mirror, diode side | MN1A to MN1D, MN3 | 68.1 |
+| amplifier | MA1 to MA5 | 52.8 |
+| row half | every device of the row half | 40.6 |
+| injection device | MI | 31.3 |
+| reset switch, follower and column sink | MRS, MSF, MSEL, MSPU and the bench's sink | 0.1 |
+| readout, all devices | | 135.0 |
+| reset noise | kT/CINT | 63.4 |
+| floor | | 149.2 |
+
+The mirror dominates. You can check its output side by hand. Each side carries the integration current of 1.301 nA at 1 nA (the detector's 1 nA plus 0.3 nA through its shunt), and a side in weak inversion has a density of 2 q I, which the window turns into q I T, so one side gives at most sqrt(q I T) / CINT = 99.0 uV. The output side reads 90.4 uV, because its stacks run in moderate inversion, below the 2 q I of weak inversion. The diode side reads 68.1 uV, because its noise reaches INT through the pole at DIN near 7 kHz, inside the window's main lobe. Both sides together, sqrt(2 q I T) / CINT, would give 140.0 uV against 113.2 uV simulated. The amplifier's and the row half's noise reach INT as the current that MI must supply to charge IN's capacitance while the loop forces their noise onto IN.
+
+### Floor with the detector
+
+The detector adds its own shot noise, 2 q I at 1 nA, and the thermal noise of its 1 Gohm shunt, 4 k T / R. The bench carries both to INT through the simulated transfer from the detector to INT at 1 nA, which falls above about 7 kHz, so they come out below the flat-transfer values of sqrt(q I T) / CINT = 86.8 uV and sqrt(2 k T T / R) / CINT = 19.7 uV at tt.
+
+| figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| detector shot noise at 1 nA | 72.0 uV | 64.6 uV | 77.6 uV |
+| shunt's thermal noise | 16.4 uV | 16.0 uV | 15.6 uV |
+| floor with the detector | 166.4 uV | 164.5 uV | 160.1 uV |
+| DR with the detector | 69.55 dB | 69.65 dB | 69.88 dB |
+
+## Loop and transfer
+
+benches/slice_loop.cir drives the extracted slice's input with a unit ac current on top of the detector's 1 nA or 10 nA, holds INT at 0.7 V and takes the current into INT. Peaking is the largest magnitude of that transfer over its value at 1 Hz. The bench stops with an error when the transfer at 1 Hz is more than 1 % away from the mirror's gain of 1, because a pixel with a broken operating point would read near 0 dB. The figures come from the same run as above.
+
+| figure | tt, 1 nA | tt, 10 nA | ss, 1 nA | ss, 10 nA | ff, 1 nA | ff, 10 nA |
+| --- | --- | --- | --- | --- | --- | --- |
+| peaking, at most 1.25 dB | 0.910 dB | 0.285 dB | 0.707 dB | 0.195 dB | 0.957 dB | 0.363 dB |
+| -3 dB bandwidth | 6.9 kHz | 29.7 kHz | 5.3 kHz | 26.3 kHz | 8.7 kHz | 33.7 kHz |
+
+The least margin on peaking is 0.29 dB, at ff and 1 nA.
+
+benches/slice_transfer.cir runs the first two frames of the slice ramp at 1, 2.5, 5, 7.5 and 10 nA and takes the largest distance of the swing from its least-squares line, in percent of the swing at 10 nA (transfer_inl, stretch, at most 0.1 %). It reads 0.0062 %, 0.0066 % and 0.0052 % at tt, ss and ff. The slope is 48.50 mV/nA at tt, which is T / CINT = 50 us / 1.031 pF = 48.49 mV/nA.
+
 ## Crossings
 
 The crossings run the slice benches outside CI, with `signoff sim signoff/crossings.toml slice_ramp --corner NAME --samples 0` (and `slice_dc` for the temperature crossings), on the extracted slice of commit 4eacd66 of 2026-12-21, whose circuits and layouts are those of ec0c654. The MIM corners set the kit's resistors and capacitors both high or both low.
@@ -97,3 +158,18 @@ The crossings run the slice benches outside CI, with `signoff sim signoff/crossi
 | ff, MIM low | 0.060 % | 0.559 V | 0.066 % | 0.0049 mV |
 
 At ss, -40 C and 1.14 V the slice dc bench gives Rin 1.92 kohm, a bias error of 0.13 mV and iflat 0.047 %. At ff, 85 C and 1.14 V it gives 5.26 kohm, 2.23 mV and 0.054 %. The swing has its least margin at the MIM high corner, 0.449 V against 0.4 V, and INT ends lowest at the MIM low corner, near 0.39 V. col_inl has its least margin at ff, 85 C and 1.14 V, 0.075 % against 0.1 %, where the select switch's resistance and leakage are highest.
+
+The noise, loop and transfer benches run at the same crossings with `signoff sim signoff/crossings.toml noise --corner NAME --samples 0` (and `loop`, `transfer`) on the extracted slice of commit 0d89362 of 2026-12-21.
+
+| corner | peaking, 1 nA | peaking, 10 nA | dr | snr_fs | floor at 1 nA | DR with the detector | transfer_inl |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss, -40 C, 1.14 V | 0.702 dB | 0.205 dB | 71.47 dB | 64.17 dB | 133.4 uV | 70.34 dB | 0.0049 % |
+| ff, 85 C, 1.14 V | 0.978 dB | 0.382 dB | 70.02 dB | 62.90 dB | 157.7 uV | 69.15 dB | 0.0044 % |
+| tt, MIM high | 0.861 dB | 0.258 dB | 70.56 dB | 63.43 dB | 133.0 uV | 69.63 dB | 0.0055 % |
+| tt, MIM low | 0.958 dB | 0.316 dB | 70.39 dB | 63.35 dB | 169.1 uV | 69.43 dB | 0.0080 % |
+| ss, MIM high | 0.653 dB | 0.174 dB | 70.45 dB | 63.13 dB | 134.8 uV | 69.69 dB | 0.0048 % |
+| ss, MIM low | 0.764 dB | 0.220 dB | 70.36 dB | 63.06 dB | 169.6 uV | 69.57 dB | 0.0142 % |
+| ff, MIM high | 0.924 dB | 0.332 dB | 71.18 dB | 64.07 dB | 124.0 uV | 69.97 dB | 0.0047 % |
+| ff, MIM low | 0.985 dB | 0.398 dB | 70.99 dB | 64.00 dB | 157.9 uV | 69.77 dB | 0.0061 % |
+
+Peaking has its least margin at ff with the MIM capacitors low, 0.985 dB against 1.25 dB, where CC is smallest. DR has its least margin at ff, 85 C and 1.14 V, 70.02 dB against 60 dB. At the MIM low corner the floor rises with the smaller CINT, and so does the swing, so DR hardly moves.

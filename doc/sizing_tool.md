@@ -90,7 +90,7 @@ The rows that miss by more than 10 % do so for these reasons.
 
 The noise prediction holds the white noise of both mirror sides only (2 q I each at 1.3 nA, the detector's source and shunt current), weighed by the 50 us window. MA1's and MI's gate noise through the 1 Gohm shunt, thesis (3.1) to (3.5), adds 5.4 uV, and reset noise, thesis (2.3), 66.5 uV, for a noise floor of 168 uV and a dynamic range of 70.3 dB at tt against the 0.55 V swing. Flicker noise is not in the prediction. The prediction takes each mirror side as 2 q I, the weak-inversion limit, at every corner, so it does not follow the simulated noise at ff and -40 C, which is 6 % lower than at tt.
 
-The predicted mirror FPN, gm/ID times the square root of 2 times A_VT over the square root of the mirror's gate area, is 1.57 % at tt, 1.40 % at ss and 1.84 % at ff. Sign-off's fpn row on the extracted slice reads 1.37 % at tt over 40 samples, which holds the whole pixel and not the mirror alone.
+The predicted mirror FPN, gm/ID times the square root of 2 times A_VT over the square root of the mirror's gate area, is 1.57 % at tt, 1.40 % at ss and 1.84 % at ff. Sign-off's fpn row on the extracted slice reads 1.64 % at tt over its 40 samples (`signoff run signoff/bgmi.toml` on commit ec0c654 of 2026-12-21, doc/datasheet.md), and 1.44 % over the second set of seeds. That row holds the whole pixel and not the mirror alone.
 
 ### Margin report
 
