@@ -23,9 +23,14 @@ namespace eval drs::check {
     # Figures that each deck must print, margins aside
     variable expected {
         held {mirror_gain bias_err_mv aout_v din_v vz_v rin_kohm iflat_pct
-            peaking_1n_db peaking_10n_db noise_1n_uv}
+            peaking_1n_db peaking_10n_db cint_pf pm_1n_deg pm_10n_deg
+            crossover_1n_khz crossover_10n_khz}
         swing {swing_v}
     }
+
+    # Noise groups that the slice must show, and the file of the spectra
+    variable terms {mirror_out mirror_in amplifier injection rowhalf}
+    variable spectra noise_1n.txt
 }
 
 # Find the model and instance path that ngspice gives each device
@@ -45,13 +50,73 @@ proc drs::check::instances {root} {
     return $paths
 }
 
+# Read a whole file
+proc drs::check::Read {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Map the noise vector of every transistor of the slice to its group. A
+# pixel device takes its group from its own nets, a row half device the
+# group rowhalf.
+proc drs::check::transistors {root} {
+    set slice [Read [file join $root cells bgmi_slice.spice]]
+    set result [dict create]
+    foreach {- instance cell} [regexp -all -inline -line -nocase {^(X\w+)\s.*\s(bgmi_\w+)\s*$} $slice] {
+        set text [Read [file join $root cells $cell.spice]]
+        set count 0
+        foreach {- device drain gate source model} [regexp -all -inline -line -nocase \
+                {^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__(\w*fet\w*)\s} $text] {
+            set group rowhalf
+            if {$cell eq "bgmi_pixel"} {
+                set group [drs::noise::group $drain $gate $source]
+            }
+            set vector [string tolower "onoise.m.xdut.$instance.$device.msky130_fd_pr__$model"]
+            dict set result $vector $group
+            incr count
+        }
+        if {!$count} {
+            error "check: no transistor in cell $cell"
+        }
+    }
+    if {![dict size $result]} {
+        error "check: no cell instance in [file join $root cells bgmi_slice.spice]"
+    }
+    return $result
+}
+
+# Give the pixel with its loop broken at MI's gate: MI's gate on its own
+# net GMI, joined to AOUT by the 0 V source VPROBE, and the 0 A source
+# IPROBE into AOUT. Both are silent until the loop-gain runs set their ac
+# values, so every other run sees the pixel as drawn.
+proc drs::check::probedPixel {root} {
+    set path [file join $root cells bgmi_pixel.spice]
+    set text [Read $path]
+    set edits {
+        {^(XMI\s+\S+\s+)AOUT(\s)} {\1GMI\2}
+        {^(\.ends\s+bgmi_pixel)\s*$} "VPROBE GMI AOUT dc 0 ac 0\nIPROBE 0 AOUT dc 0 ac 0\n\\1"
+    }
+    foreach {pattern replacement} $edits {
+        if {[regsub -line -nocase $pattern $text $replacement text] != 1} {
+            error "check: $path does not hold exactly one line that matches $pattern"
+        }
+    }
+    return $text
+}
+
 # Write the bench around the slice, with INT held by VINT or left free
 proc drs::check::circuit {corner root held} {
     set temperature [drs::tables::temperature $corner]
+    set pixel ".include [file join $root cells bgmi_pixel.spice]"
+    if {$held} {
+        set pixel [probedPixel $root]
+    }
     set lines [list \
         ".lib [drs::ngspice::library] $corner" \
         ".temp $temperature" \
-        ".include [file join $root cells bgmi_pixel.spice]" \
+        $pixel \
         ".include [file join $root cells bgmi_rowhalf.spice]" \
         ".include [file join $root cells bgmi_slice.spice]" \
         "" \
@@ -156,46 +221,114 @@ proc drs::check::peaking {} {
     join $lines \n
 }
 
-# Integrate the charge noise over the window at 1 nA and refer it to INT
-proc drs::check::noise {} {
-    variable window
-    set weight "(sin(pi * frequency * $window) / (pi * frequency))^2"
-    set lines {
-        "* Noise at 1 nA"
-        "alter idet dc = 1n"
-    }
-
-    # Integrate S(f) |H(f)|^2 by trapezoids in three parts. The lin part
-    # takes 40 points in each 20 kHz lobe of the weight. Above 1 MHz the
-    # lobes are far narrower than the log step, so sin^2 is taken as 1/2.
-    set parts [list \
-        "dec 50 1 1k" $weight \
-        "lin 2001 1k 1meg" $weight \
-        "dec 50 1meg 100meg" "0.5 / (pi * frequency)^2"]
-    set index 0
-    foreach {sweep weight} $parts {
-        incr index
-        lappend lines "noise v(isense) idet $sweep" \
-            "setplot previous" \
-            "let n = length(frequency)" \
-            "let y = onoise_spectrum^2 * $weight" \
-            "let part = mean((frequency\[1,n-1\] - frequency\[0,n-2\]) * (y\[1,n-1\] + y\[0,n-2\]) / 2) * (n - 1)" \
-            "set part$index = \"\$&part\""
-    }
+# Write the output noise at 1 nA and each named vector's share of it, and
+# print CINT
+proc drs::check::noise {vectors} {
+    variable spectra
+    set lines [list \
+        "* Noise at 1 nA, every device's share with it" \
+        "alter idet dc = 1n" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=7" \
+        "noise v(isense) idet dec 50 1 100meg 1" \
+        "setplot previous" \
+        [join [list wrdata $spectra onoise_spectrum {*}$vectors]]]
 
     # Take CINT as the whole capacitance of INT from its admittance at
     # 100 kHz, with VINT driving INT and the detector's ac turned off. It
     # holds the MIM, the junctions and the follower's gate.
-    lappend lines \
+    lappend lines "" \
+        "* CINT" \
         "alter idet acmag = 0" \
         "alter vint acmag = 1" \
         "ac lin 1 100k 100k" \
-        "let cint = -imag(i(vint)) / (2 * pi * 100k)" \
-        "let charge = sqrt(\$part1 + \$part2 + \$part3)" \
-        "let vnoise = charge / cint * 1e6" \
-        "let cint = cint * 1e12" \
-        {echo "cint_pf = $&cint"} \
-        {echo "noise_1n_uv = $&vnoise"}
+        "let cint = -imag(i(vint)) / (2 * pi * 100k) * 1e12" \
+        {echo "cint_pf = $&cint"}
+    join $lines \n
+}
+
+# Weigh the spectra with the window and refer them to CINT (F): the total,
+# each group of the map from vector to group, and kT/C. A vector that the
+# map does not hold, a required group without a vector, or groups that do
+# not add up to the total fail.
+proc drs::check::noiseFigures {path cint temperature map required} {
+    variable window
+    set spectra [drs::noise::readSpectra $path]
+    set weights [drs::noise::weights [dict get $spectra frequency] $window \
+        $drs::noise::fmin $drs::noise::fmax]
+
+    # Integrate every column into its group
+    set sums [dict create]
+    dict for {name densities} [dict get $spectra columns] {
+        set charge [drs::noise::integrate $densities $weights]
+        if {$name eq "onoise_spectrum"} {
+            set total $charge
+            continue
+        }
+        if {![dict exists $map $name]} {
+            error "check: $path holds $name, which is in no noise group"
+        }
+        set group [dict get $map $name]
+        set previous [expr {[dict exists $sums $group] ? [dict get $sums $group] : 0.0}]
+        dict set sums $group [expr {$previous + $charge}]
+    }
+    foreach group $required {
+        if {![dict exists $sums $group]} {
+            error "check: $path holds no vector of the noise group $group"
+        }
+    }
+
+    # Check that the groups add up to the total
+    set sum 0.0
+    dict for {group charge} $sums {
+        set sum [expr {$sum + $charge}]
+    }
+    if {$total <= 0 || abs(sqrt($sum / $total) - 1) > 0.01} {
+        error [format "check: the noise groups of %s add up to %.4g C, the total is %.4g C" \
+            $path [expr {sqrt($sum)}] [expr {sqrt($total)}]]
+    }
+
+    set result [dict create noise_1n_uv [expr {1e6 * sqrt($total) / $cint}] \
+        ktc_uv [expr {1e6 * [drs::equations::resetNoise $cint $temperature]}]]
+    dict for {group charge} $sums {
+        dict set result noise_${group}_uv [expr {1e6 * sqrt($charge) / $cint}]
+    }
+    return $result
+}
+
+# Measure the loop gain, broken at MI's gate by probedPixel, with
+# Middlebrook's double injection at 1 nA and 10 nA: Tv = -v(AOUT) / v(GMI)
+# with VPROBE driving, Ti = (1 - i) / i with IPROBE driving, where i flows
+# from AOUT through VPROBE, and T = (Tv Ti - 1) / (Tv + Ti + 2). The phase
+# margin is 180 degrees plus T's phase where |T| first falls through 1.
+proc drs::check::loop {} {
+    set probe v.xdut.xpix.vprobe
+    set injector i.xdut.xpix.iprobe
+    set lines [list "* Loop gain" "alter idet acmag = 0" "alter vint acmag = 0"]
+    foreach current {1n 10n} {
+        lappend lines "alter idet dc = $current" \
+            "alter @$injector\[acmag\] = 0" \
+            "alter @$probe\[acmag\] = 1" \
+            "ac dec 50 1 100meg" \
+            "let tv = -v(xdut.xpix.aout) / v(xdut.xpix.gmi)" \
+            "set voltage = \$curplot" \
+            "alter @$probe\[acmag\] = 0" \
+            "alter @$injector\[acmag\] = 1" \
+            "ac dec 50 1 100meg" \
+            "let forward = -i($probe)" \
+            "let ti = (1 - forward) / forward" \
+            "let loop = ({\$voltage}.tv * ti - 1) / ({\$voltage}.tv + ti + 2)" \
+            "let gain = mag(loop)" \
+            "let phase = 180 / pi * cph(loop)" \
+            "meas ac unity_$current when gain=1 fall=1" \
+            "meas ac phase_$current find phase at=unity_$current" \
+            "let margin = 180 + phase_$current" \
+            "let crossover = unity_$current / 1k" \
+            "echo \"pm_${current}_deg = \$&margin\"" \
+            "echo \"crossover_${current}_khz = \$&crossover\""
+    }
+    lappend lines "alter @$injector\[acmag\] = 0"
     join $lines \n
 }
 
@@ -235,7 +368,7 @@ proc drs::check::decks {corner args} {
     set title "BGMI slice check, $corner"
 
     set control [join [list [operating $nodes] [margins [instances $base]] \
-        [resistance] [flatness] [peaking] [noise]] \n\n]
+        [resistance] [flatness] [peaking] [noise [dict keys [transistors $base]]] [loop]] \n\n]
     set decks [dict create]
     dict set decks held [drs::ngspice::deck "$title, INT held" \
         [circuit $corner $base 1] $control]
@@ -264,14 +397,17 @@ proc drs::check::figures {deck values names} {
 proc drs::check::simulate {corner folder args} {
     variable expected
     variable devices
+    variable terms
+    variable spectra
     set base [rootOption $args "simulate corner folder"]
 
     set result [dict create]
     set margins [dict create]
     dict for {deck text} [decks $corner -root $base] {
-        set values [drs::ngspice::run $text -dir $folder -name $deck]
+        set held [expr {$deck eq "held"}]
+        set values [drs::ngspice::run $text -dir $folder -name $deck -keep $held]
         set names [dict get $expected $deck]
-        if {$deck eq "held"} {
+        if {$held} {
             foreach device $devices {
                 lappend names margin_[string tolower $device]
             }
@@ -284,6 +420,15 @@ proc drs::check::simulate {corner folder args} {
             } else {
                 dict set result $name $value
             }
+        }
+
+        # Weigh the held deck's spectra, then drop its folder as a good run's
+        if {$held} {
+            set run $drs::ngspice::folder
+            set noise [noiseFigures [file join $run $spectra] [expr {[dict get $result cint_pf] * 1e-12}] \
+                [drs::tables::temperature $corner] [transistors $base] $terms]
+            set result [dict merge $result $noise]
+            file delete -force $run
         }
     }
     dict set result margins $margins
