@@ -140,6 +140,8 @@ benches/slice_loop.cir drives the extracted slice's input with a unit ac current
 
 The least margin on peaking is 0.29 dB, at ff and 1 nA.
 
+The phase margin comes from the loop gain broken at MI's gate, which `tclsh tool/drs.tcl check --corner all` measures on the slice schematic (commit 496baf8 of 2026-12-21), since a flat extracted netlist cannot be broken without editing it. It is 64.1 deg, 67.8 deg and 63.4 deg at 1 nA, and 80.6 deg, 81.2 deg and 80.6 deg at 10 nA, at tt, ss and ff, with the crossover between 2.2 kHz and 4.4 kHz (doc/sizing_tool.md).
+
 benches/slice_transfer.cir runs the first two frames of the slice ramp at 1, 2.5, 5, 7.5 and 10 nA and takes the largest distance of the swing from its least-squares line, in percent of the swing at 10 nA (transfer_inl, stretch, at most 0.1 %). It reads 0.0062 %, 0.0066 % and 0.0052 % at tt, ss and ff. The slope is 48.50 mV/nA at tt, which is T / CINT = 50 us / 1.031 pF = 48.49 mV/nA.
 
 ## Crossings
