@@ -328,7 +328,7 @@ namespace eval ::drs::noise::tests {
         apply [list run $script] $run
 
         # Set the run's environment, and put back what was there before
-        set settings [concat [list SIGNOFF_DIR $run SIGNOFF_TEMP 27] $environment]
+        set settings [dict merge [dict create SIGNOFF_DIR $run SIGNOFF_TEMP 27] $environment]
         set saved {}
         foreach {key value} $settings {
             if {[info exists ::env($key)]} {
