@@ -165,8 +165,8 @@ proc drs::noise::group {drain gate source} {
 }
 
 # Map each device of an extracted slice to its group. The extracted nets
-# inside the pixel are named xpix_NET, and the pixel's ports keep their
-# slice names, so both are turned into the pixel's own names.
+# inside the pixel are named xpix_NET and lose that prefix here; the
+# pixel's ports carry the same names in the slice.
 proc drs::noise::extractedGroups {path} {
     if {![file readable $path]} {
         error "noise: no netlist at $path"
