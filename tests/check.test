@@ -175,7 +175,7 @@ namespace eval ::check::tests {
     test check-noise-sum {groups that do not add up to the total fail} -body {
         variable devices
         drs::check::noiseFigures [spectra sum 3e-15] 1e-12 27 $devices {amplifier rowhalf}
-    } -returnCodes error -match glob -result {check: the noise groups of * add up to *, the total is *}
+    } -returnCodes error -match glob -result {noise: the groups of * add up to *, the total is *}
 
     test check-noise-zero {a total of zero fails rather than giving 0 uV} -body {
         variable rundir
@@ -188,7 +188,7 @@ namespace eval ::check::tests {
         }
         close $channel
         drs::check::noiseFigures $path 1e-12 27 {} {}
-    } -returnCodes error -match glob -result {check: the noise groups of * add up to 0 C, the total is 0 C}
+    } -returnCodes error -match glob -result {noise: the groups of * add up to 0, the total is 0}
 
     test check-noise-unmapped {a device that no group holds fails} -body {
         drs::check::noiseFigures [spectra unmapped [expr {sqrt(5) * 1e-15}]] 1e-12 27 \

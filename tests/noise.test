@@ -183,7 +183,7 @@ namespace eval ::drs::noise::tests {
         }]
         set spectra [drs::noise::readSpectra $wrong]
         catch {drs::noise::figures $spectra $spectra [map] 1e-12 0.5 27} message
-        string match "noise: the devices add up to *" $message
+        string match "noise: the groups of the noise at 1 nA add up to *" $message
     } -result 1
 
     test noise-unknown-device {a device of the spectra that the netlist does not hold fails} -body {

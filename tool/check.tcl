@@ -280,14 +280,7 @@ proc drs::check::noiseFigures {path cint temperature map required} {
     }
 
     # Check that the groups add up to the total
-    set sum 0.0
-    dict for {group charge} $sums {
-        set sum [expr {$sum + $charge}]
-    }
-    if {$total <= 0 || abs(sqrt($sum / $total) - 1) > 0.01} {
-        error [format "check: the noise groups of %s add up to %.4g C, the total is %.4g C" \
-            $path [expr {sqrt($sum)}] [expr {sqrt($total)}]]
-    }
+    drs::noise::checkTotal [dict values $sums] $total $path
 
     set result [dict create noise_1n_uv [expr {1e6 * sqrt($total) / $cint}] \
         ktc_uv [expr {1e6 * [drs::equations::resetNoise $cint $temperature]}]]

@@ -220,6 +220,16 @@ proc drs::noise::sumGroups {terms map {required {injection mirror_in mirror_out 
     dict map {group sum} $sums {expr {sqrt($sum)}}
 }
 
+# Fail unless the groups' squares add up to the total's square within 1 %,
+# or when the total is 0
+proc drs::noise::checkTotal {squares total where} {
+    set sum [::tcl::mathop::+ 0.0 {*}$squares]
+    if {$total <= 0 || abs(sqrt($sum / $total) - 1) > 0.01} {
+        error [format "noise: the groups of %s add up to %.4g, the total is %.4g" \
+            $where [expr {sqrt($sum)}] [expr {sqrt($total)}]]
+    }
+}
+
 proc drs::noise::Get {dictionary key} {
     expr {[dict exists $dictionary $key] ? [dict get $dictionary $key] : 0.0}
 }
@@ -235,14 +245,9 @@ proc drs::noise::figures {spectra1n spectra10n map cint swing temperature} {
 
     # Check that the devices add up to the total
     set groups [sumGroups $low $map]
-    set sum 0.0
-    dict for {group value} $groups {
-        set sum [expr {$sum + $value ** 2}]
-    }
     set total [dict get $low onoise_spectrum]
-    if {abs(sqrt($sum) / $total - 1) > 0.01} {
-        error "noise: the devices add up to [format %.4g [expr {1e6 * sqrt($sum)}]] uV, the total is [format %.4g [expr {1e6 * $total}]] uV"
-    }
+    checkTotal [dict values [dict map {group value} $groups {expr {$value ** 2}}]] [expr {$total ** 2}] \
+        "the noise at 1 nA"
 
     set result [dict create \
         pixel_1n_uv [expr {1e6 * $total}] \
