@@ -14,7 +14,7 @@ which draws every layout from its script, holds the netlists to the sizes file a
 
     make check
 
-which writes the gm/ID tables, runs the unit tests, holds the sizes file to what the sizing tool writes, builds everything from source, checks the guard ring of every pixel, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`. On two cores (`taskset -c 0,1`) `.ci/run` took 44 min 43 s on commit ed74ea0 of 2026-12-21, with an empty HOME on a clean clone and no other work on the machine, against the limit of 60 minutes. It ran 417 tests and ended with SIGNOFF PASS. The full gm/ID tables took about 4 minutes of it. Sign-off's own report of that run gives 1,759 s for the specification rows, 451 s for the four faults, 332 s for DRC with the tile's density rules, and 49 s each for LVS and extraction. Most of the specification time goes to the tile ramp (three corners and three mismatch samples of about 4 minutes of one core each). The slice's noise bench (three corners and 40 samples of about 9 s each), its loop bench and its transfer bench (about 20 s a corner) add about 8 minutes of one core. The run of commit 7bfd384, before those benches, took 42 min 37 s.
+which writes the gm/ID tables, runs the unit tests, holds the sizes file to what the sizing tool writes, builds everything from source, checks the guard ring of every pixel, runs the whole sign-off and prints the open items. CI runs `bash .ci/run`, which installs what is missing and then runs `make check`. On two cores (`taskset -c 0,1`) `.ci/run` took 40 min 27 s on commit 4c0c574 of 2026-12-21, with an empty HOME on a clean clone and no other work on the machine, against the limit of 60 minutes. It ran 417 tests and ended with SIGNOFF PASS. The full gm/ID tables took about 4 minutes of it. Sign-off's own report of that run gives 1,527 s for the specification rows, 424 s for the four faults, 40 s for DRC with the tile's density rules, and 69 s each for LVS and extraction. Most of the specification time goes to the tile ramp (three corners and three mismatch samples of about 4 minutes of one core each). The slice's noise bench (three corners and 40 samples of about 9 s each), its loop bench and its transfer bench (about 20 s a corner) add about 8 minutes of one core. The same run on commit ed74ea0, whose code differs only in the noise sum check, took 44 min 43 s, with 332 s for DRC and 1,759 s for the specification rows, so allow for that spread. The run of commit 7bfd384, before the slice's new benches, took 42 min 37 s.
 
 Sign-off writes its results to build/signoff/bgmi/report.json (the verdict, every figure and every check with its items), and `signoff run` prints the specification table with each row's figure, limit and state. Each run empties that folder first. `signoff run` compares signoff/bgmi.limits.toml with the locked copy of the specification only where that copy lies beside the project, in ../shared/lock. In a clone without it, `signoff lock` prints LOCK N/A and nothing is compared.
 
