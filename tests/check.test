@@ -125,8 +125,8 @@ namespace eval ::check::tests {
         set expected [expr {sqrt($density * 50e-6 / 2) / 1e-12 * 1e6}]
         puts "check.test: noise [dict get $figures noise_1n_uv] uV, by hand $expected uV"
         list [near [dict get $values cint_pf] 1.0 1e-5] \
-            [near [dict get $figures noise_1n_uv] $expected [expr {1e-3 * $expected}]] \
-            [near [dict get $figures noise_load_uv] $expected [expr {1e-3 * $expected}]] \
+            [near [dict get $figures noise_1n_uv] $expected [expr {3e-4 * $expected}]] \
+            [near [dict get $figures noise_load_uv] $expected [expr {3e-4 * $expected}]] \
             [near [dict get $figures ktc_uv] 64.37 0.01]
     } -result {1 1 1 1}
 
