@@ -4,13 +4,14 @@ The pixel integrates its detector current on CINT for exactly 50 us and is read 
 
 ## Rolling frame
 
-Each column is shared by the 8 rows of the tile, and the rows take turns on it in slots of 6.7 us, so the frame lasts 53.6 us. During its slot a row is selected (SELB low, so that the row half drives SEL high) and the column's 0.5 uA sink is on. The row is read, reset and released inside its own slot, in this order.
+Each column is shared by the 8 rows of the tile, and the rows take turns on it in slots of 6.7 us, so the frame lasts 53.6 us. During its slot a row is selected (SELB low, so that the row half drives SEL high) and the column's 0.5 uA sink is on. The row's signal level is read, the row is reset, its reset level is read and the row is released, all inside its own slot and in this order.
 
 | event, counted from the start of the row's slot | time |
 | --- | --- |
 | SELB falls, the column sink turns on | 0 |
 | read of the signal level on COL, 50 us after the row's last release | 3.0 us |
 | RSTB falls, right after the read | 3.0 us |
+| read of the reset level on COL, just before RSTB rises | 6.55 us |
 | RSTB rises, the integration window starts | 6.6 us |
 | SELB rises, the column sink turns off | 6.7 us |
 | next read of the row | 56.6 us |
@@ -25,6 +26,10 @@ Each column is shared by the 8 rows of the tile, and the rows take turns on it i
 RSTB is released only while its row is selected and COL has settled at the pixel's own reset level. With the earlier pixel a reset that ended while another row drove COL took that row's level through the follower's gate (case 2 in the design review table). The present pixel turns its follower off while the row is unselected, and the sequence is kept.
 
 Do not reset every row at once and read them in turn. The later rows then integrate longer, and at the low MIM corner their INT runs under the mirror's floor (case 1 of the design review table).
+
+The pixel does not follow a change of the detector current within one window, because the mirror's gates and the input node charge with the signal current itself. The window in which the current changes reads far from the new level, most of all after an overload, and the next windows still read off it.
+
+Frames read in the first milliseconds after power-on are wrong, because the row's bias lines charge from nanoampere currents and AOUT must slew on CC before the loop holds IN at VCOM.
 
 ## Slice figures
 
@@ -44,6 +49,8 @@ These figures come from `signoff run signoff/bgmi.toml` on commit ec0c654 of 202
 | rin_mc | at most 10 kohm | worst 3.19 kohm |
 | ipix_mc | at most 1 uA | worst 0.166 uA |
 | bias_err_mc | at most 20 mV | worst 8.08 mV, offset sigma 3.04 mV, mean -0.94 mV |
+
+fpn and fpn22 are taken on the reset level less the signal level read 50 us later. The signal level alone carries each follower's offset, and its spread misses the 2 % limit.
 
 A second set of seeds (`signoff run signoff/bgmi.toml --only spec --seed 1001` on commit 4eacd66 of 2026-12-21, whose circuits and layouts are those of ec0c654) gives fpn 1.44 %, inl_mc 0.056 %, swing_mc 0.485 V, rin_mc 4.65 kohm, ipix_mc 0.163 uA and bias_err_mc 11.11 mV, with an offset sigma of 3.88 mV and a mean of -2.51 mV. On commit 684536c, with the earlier select switch and the first seeds, fpn was 1.37 % and bias_err_mc 15.97 mV. The devices that set both are unchanged, and adding devices to the pixel gives every instance a new mismatch draw, so these sets of 40 samples show the spread of the estimate itself.
 
@@ -73,9 +80,9 @@ The CI run of commit 7bfd384, whose tile ramp takes steps of up to 100 ns (doc/t
 
 The same command with `--seed 1001` gives fpn22 1.412 %, 1.543 % and 1.404 %, INL 0.069 % at most and a swing of 0.480 V at least over its three samples.
 
-fpn22 is the pixel FPN by equation (2.2) of "Readout Integrated Circuit for Infrared Detector Array" over the 64 pixels. The stretch row linearity_9998 reads the same figure as inl against 0.02 % and is not met, because the slice alone reads 0.046 % to 0.058 %.
+fpn22 is the pixel FPN by equation (2.2) of "Readout Integrated Circuit for Infrared Detector Array" over the 64 pixels, each read as its reset level less its signal level, like fpn. The stretch row linearity_9998 reads the same figure as inl against 0.02 % and is not met, because the slice alone reads 0.046 % to 0.058 %.
 
-The margins are 0.022 % of full scale on inl (at ff), 0.084 V on the swing in the worst sample, 0.36 % on fpn22 in the worst sample, 7.1 kohm on Rin and 19.4 mV on the bias error. The column rows read a few microvolts against 0.5 mV.
+The margins are 0.022 % of full scale on inl at ff without mismatch (the tile runs with mismatch at tt alone), 0.084 V on the swing in the worst sample, 0.36 % on fpn22 in the worst sample, 7.1 kohm on Rin and 19.4 mV on the bias error. The column rows read a few microvolts against 0.5 mV.
 
 Each unselected pixel holds its follower's source at VDD, so the steps of COL, as the other rows of the column are read and reset, no longer reach INT. With the earlier pixel, whose follower stayed joined to COL, the tile's INL was 0.130 % to 0.169 %, three times the slice's. On the present pixel, benches/dev/col_steps.cir, the slice ramp with COL pulled to 0.45 V and 0.86 V in turn in each of the other rows' slots, reads 0.055 % at tt against 0.054 % for the slice alone (`signoff sim signoff/crossings.toml col_steps --corner tt --samples 0` and `signoff sim signoff/bgmi.toml slice_ramp --corner tt,ss,ff --samples 0` on the pixel of commit ec0c654, 2026-12-21).
 
@@ -139,6 +146,8 @@ benches/slice_loop.cir drives the extracted slice's input with a unit ac current
 | -3 dB bandwidth | 6.9 kHz | 29.7 kHz | 5.3 kHz | 26.3 kHz | 8.7 kHz | 33.7 kHz |
 
 The least margin on peaking is 0.29 dB, at ff and 1 nA.
+
+These figures, and the phase margins below, hold for the detector model of 0.5 pF and 1 Gohm. A larger detector capacitance lowers the phase margin and raises the peaking.
 
 The phase margin comes from the loop gain broken at MI's gate, which `tclsh tool/drs.tcl check --corner all` measures on the slice schematic (commit 496baf8 of 2026-12-21), since a flat extracted netlist cannot be broken without editing it. It is 64.1 deg, 67.8 deg and 63.4 deg at 1 nA, and 80.6 deg, 81.2 deg and 80.6 deg at 10 nA, at tt, ss and ff, with the crossover between 2.2 kHz and 4.4 kHz (doc/sizing_tool.md).
 

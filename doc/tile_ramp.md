@@ -89,7 +89,7 @@ The figures below come from `signoff run signoff/bgmi.toml` on commit ec0c654 of
 | 2 | 1.641 % | 0.064 % (pixel 45) | 0.4854 V (pixel 63) | 0.0847 uA |
 | 3 | 1.309 % | 0.065 % (pixel 26) | 0.4844 V (pixel 42) | 0.0846 uA |
 
-The swing has 0.100 V of margin at the corners and 0.084 V in the worst sample, ipix has 0.916 uA, fpn22 has 0.36 % in its worst sample, and INL has 0.022 % of full scale at ff. The stretch row linearity_9998 is not met, because the slice alone reads 0.046 % to 0.058 %.
+The swing has 0.100 V of margin at the corners and 0.084 V in the worst sample, ipix has 0.916 uA, fpn22 has 0.36 % in its worst sample, and INL has 0.022 % of full scale at ff without mismatch (the tile runs with mismatch at tt alone). The stretch row linearity_9998 is not met, because the slice alone reads 0.046 % to 0.058 %.
 
 The tile's INL was 0.148 %, 0.130 % and 0.169 % with the earlier pixel (commit fdfd124), whose unselected follower coupled every step of COL into INT while the other seven rows of its column were read and reset. The present pixel turns its follower off while unselected (doc/design_review.rst, the tile findings), and the tile now reads close to the slice (0.054 %, 0.046 % and 0.058 %). benches/dev/col_steps.cir, the slice ramp with COL pulled to the other rows' levels in their slots, reads 0.055 % at tt against 0.054 % for the slice alone (`signoff sim signoff/crossings.toml col_steps --corner tt --samples 0` on the pixel of ec0c654).
 
