@@ -80,7 +80,7 @@ The CI run of commit 7bfd384, whose tile ramp takes steps of up to 100 ns (doc/t
 
 The same command with `--seed 1001` gives fpn22 1.412 %, 1.543 % and 1.404 %, INL 0.069 % at most and a swing of 0.480 V at least over its three samples.
 
-fpn22 is the pixel FPN by equation (2.2) of "Readout Integrated Circuit for Infrared Detector Array" over the 64 pixels, each read as its reset level less its signal level, like fpn. The stretch row linearity_9998 reads the same figure as inl against 0.02 % and is not met, because the slice alone reads 0.046 % to 0.058 %.
+fpn22 is the pixel FPN by equation (2.2) of "Readout Integrated Circuit for Infrared Detector Array" over the 64 pixels. The stretch row linearity_9998 reads the same figure as inl against 0.02 % and is not met, because the slice alone reads 0.046 % to 0.058 %.
 
 The margins are 0.022 % of full scale on inl at ff without mismatch (the tile runs with mismatch at tt alone), 0.084 V on the swing in the worst sample, 0.36 % on fpn22 in the worst sample, 7.1 kohm on Rin and 19.4 mV on the bias error. The column rows read a few microvolts against 0.5 mV.
 
